@@ -1,0 +1,36 @@
+# CISTAP build
+
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?=
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PDK ?= ihp-sg13g2
+
+LEAVES := sp4t trim_bank gate_driver
+APNS := apn_p90 apn_p45 apn_0 apn_m45
+
+.PHONY: all synth netlists logic sparams trim trim-table test signoff clean
+
+all: synth netlists logic
+
+include mk/*.mk
+
+# all four states from 10 to 60 GHz at codes 0, 4 and 7
+sparams: all
+	$(PYTHON) -m cistap.sparams_cmd --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+trim:
+	$(PYTHON) -m cistap.trim $(DUT)
+
+trim-table: all
+	$(PYTHON) -m cistap.trim_table --out cistap/trim_table.csv
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/cistap.toml
+
+clean:
+	rm -rf $(BUILD)

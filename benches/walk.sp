@@ -1,0 +1,75 @@
+* CISTAP walk through the phase states at 28 GHz, logic acting
+
+.include ../build/xschem/sp4t.spice
+.include ../build/xschem/trim_bank.spice
+.include ../build/xschem/gate_driver.spice
+.include ../circuits/cistap.spice
+
+.param vdd=1.2
+.param edge=100p
+.param dwell=12n
+.param start=3n
+
+* supply up first, reset held low until it is
+Vdd vdd 0 PWL(0 0 1n {vdd})
+Vrst rst_src 0 PWL(0 0 2n 0 {2n + edge} {vdd})
+
+* phase word 0 1 2 3 0, about 12 ns a state
+Vph0 ph0_src 0 PWL(0 0 {start + dwell} 0 {start + dwell + edge} {vdd} {start + 2 * dwell} {vdd}
++ {start + 2 * dwell + edge} 0 {start + 3 * dwell} 0 {start + 3 * dwell + edge} {vdd}
++ {start + 4 * dwell} {vdd} {start + 4 * dwell + edge} 0)
+Vph1 ph1_src 0 PWL(0 0 {start + 2 * dwell} 0 {start + 2 * dwell + edge} {vdd}
++ {start + 4 * dwell} {vdd} {start + 4 * dwell + edge} 0)
+Vlow low_src 0 0
+
+* digital inputs through the kit's buffers, as the neighbouring logic drives them
+Xbph0 phase0 ph0_src vdd 0 sg13g2_buf_2
+Xbph1 phase1 ph1_src vdd 0 sg13g2_buf_2
+Xbrst rst_n rst_src vdd 0 sg13g2_buf_2
+Xbclk scan_clk low_src vdd 0 sg13g2_buf_2
+Xben scan_en low_src vdd 0 sg13g2_buf_2
+Xbin scan_in low_src vdd 0 sg13g2_buf_2
+
+* 28 GHz from a 50 Ohm source into a 50 Ohm load, 0 dBm available
+Vrf rf_src 0 SIN(0 0.632 28e9)
+Rsource rf_src rf_in 50
+Rload rf_out 0 50
+
+Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap
+Xbout scan_load scan_out vdd 0 sg13g2_buf_1
+
+.options method=gear reltol=1e-4
+.tran 1p {start + 5 * dwell} 0 1.2p
+
+* trim bits read back after reset and at the end
+.meas tran reset_t0_0 find v(xdut.t0_0) at={start - 0.1n}
+.meas tran final_t0_0 find v(xdut.t0_0) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t0_1 find v(xdut.t0_1) at={start - 0.1n}
+.meas tran final_t0_1 find v(xdut.t0_1) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t0_2 find v(xdut.t0_2) at={start - 0.1n}
+.meas tran final_t0_2 find v(xdut.t0_2) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t1_0 find v(xdut.t1_0) at={start - 0.1n}
+.meas tran final_t1_0 find v(xdut.t1_0) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t1_1 find v(xdut.t1_1) at={start - 0.1n}
+.meas tran final_t1_1 find v(xdut.t1_1) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t1_2 find v(xdut.t1_2) at={start - 0.1n}
+.meas tran final_t1_2 find v(xdut.t1_2) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t2_0 find v(xdut.t2_0) at={start - 0.1n}
+.meas tran final_t2_0 find v(xdut.t2_0) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t2_1 find v(xdut.t2_1) at={start - 0.1n}
+.meas tran final_t2_1 find v(xdut.t2_1) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t2_2 find v(xdut.t2_2) at={start - 0.1n}
+.meas tran final_t2_2 find v(xdut.t2_2) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t3_0 find v(xdut.t3_0) at={start - 0.1n}
+.meas tran final_t3_0 find v(xdut.t3_0) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t3_1 find v(xdut.t3_1) at={start - 0.1n}
+.meas tran final_t3_1 find v(xdut.t3_1) at={start + 5 * dwell - 0.1n}
+.meas tran reset_t3_2 find v(xdut.t3_2) at={start - 0.1n}
+.meas tran final_t3_2 find v(xdut.t3_2) at={start + 5 * dwell - 0.1n}
+
+.control
+save v(rf_out) v(phase0) v(phase1) v(xdut.t0_0) v(xdut.t0_1) v(xdut.t0_2) v(xdut.t1_0) v(xdut.t1_1)
++ v(xdut.t1_2) v(xdut.t2_0) v(xdut.t2_1) v(xdut.t2_2) v(xdut.t3_0) v(xdut.t3_1) v(xdut.t3_2)
+run
+wrdata walk_rf.txt v(rf_out) v(phase0) v(phase1)
+.endc

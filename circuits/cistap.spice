@@ -1,0 +1,30 @@
+* CISTAP macro
+
+* The logic netlist is written by make logic from rtl/cistap_ctrl.sv.
+.include cistap_rf.spice
+.include ../build/logic/cistap_ctrl.spice
+
+.subckt cistap rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd vss
+
+* decoder and trim register
+Xctrl phase0 phase1 rst_n scan_clk scan_en scan_in scan_out sel0 sel1 sel2 sel3
++ t0_0 t0_1 t0_2 t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 t3_0 t3_1 t3_2 vdd vss cistap_ctrl
+
+* RF path with drivers and banks
+Xrf rf_in rf_out sel0 sel1 sel2 sel3
++ t0_0 t0_1 t0_2 t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 t3_0 t3_1 t3_2 vdd vss cistap_rf
+
+* estimated wire loads from the logic to the banks, 150 um at 0.1 fF/um
+Xwt0_0 t0_0 vss cparasitic c=15f
+Xwt0_1 t0_1 vss cparasitic c=15f
+Xwt0_2 t0_2 vss cparasitic c=15f
+Xwt1_0 t1_0 vss cparasitic c=15f
+Xwt1_1 t1_1 vss cparasitic c=15f
+Xwt1_2 t1_2 vss cparasitic c=15f
+Xwt2_0 t2_0 vss cparasitic c=15f
+Xwt2_1 t2_1 vss cparasitic c=15f
+Xwt2_2 t2_2 vss cparasitic c=15f
+Xwt3_0 t3_0 vss cparasitic c=15f
+Xwt3_1 t3_1 vss cparasitic c=15f
+Xwt3_2 t3_2 vss cparasitic c=15f
+.ends cistap

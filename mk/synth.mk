@@ -1,0 +1,3 @@
+# element values of the four networks
+synth:
+	$(PYTHON) -m cistap.synth --out circuits
