@@ -18,7 +18,7 @@ include mk/*.mk
 
 # all four states from 10 to 60 GHz at codes 0, 4 and 7
 sparams: all
-	$(PYTHON) -m cistap.sparams_cmd --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+	signoff sim signoff/cistap.toml sparams --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 trim:
 	$(PYTHON) -m cistap.trim $(DUT)

@@ -114,11 +114,14 @@ def sweep(folder, name, codes_by_state, sweeps):
 
 def table(folder, frequencies):
     """Phase of S21 per state, code and frequency, shape (states, codes, frequencies)."""
-    points = f"lin 2 {frequencies[0]:.6g} {frequencies[1]:.6g}"
+    # ngspice's lin 2 gives one point, so step 1 GHz and pick the two
+    low, high = min(frequencies), max(frequencies)
+    points = f"lin {round((high - low) / 1e9) + 1} {low:.6g} {high:.6g}"
     phases = np.zeros((STATES, 8, len(frequencies)))
     gains = np.zeros_like(phases)
     for code in range(8):
         grid, s = sweep(folder, f"code{code}", [code] * STATES, points)
-        phases[:, code, :] = np.angle(s[:, :, 1, 0], deg=True)
-        gains[:, code, :] = 20 * np.log10(np.abs(s[:, :, 1, 0]))
+        picked = [touchstone.index_at(grid, wanted) for wanted in frequencies]
+        phases[:, code, :] = np.angle(s[:, picked, 1, 0], deg=True)
+        gains[:, code, :] = 20 * np.log10(np.abs(s[:, picked, 1, 0]))
     return phases, gains
