@@ -36,12 +36,13 @@ V7 in3 0 dc 0 ac 0 portnum 7 z0 50
 V8 out3 0 dc 0 ac 0 portnum 8 z0 50
 X3 in3 out3 tap3 0 apn_m45
 
-* Load each tap with the trim bank at reset code 4, which the synthesis
-* absorbs (BANK_CODE4_FF in cistap/design.py).
-XB0 tap0 0 cap_cmim w=10.55u l=10.55u $ 168.6 fF
-XB1 tap1 0 cap_cmim w=10.55u l=10.55u $ 168.6 fF
-XB2 tap2 0 cap_cmim w=10.55u l=10.55u $ 168.6 fF
-XB3 tap3 0 cap_cmim w=10.55u l=10.55u $ 168.6 fF
+* Load each tap with the trim bank at reset code 4 (BANK_CODE4_FF in
+* cistap/design.py). apn_m45 absorbs 20 fF less, so state 3 shows the offset
+* at reset that trim takes out.
+XB0 tap0 0 cap_cmim w=10.30u l=10.31u $ 160.9 fF
+XB1 tap1 0 cap_cmim w=10.30u l=10.31u $ 160.9 fF
+XB2 tap2 0 cap_cmim w=10.30u l=10.31u $ 160.9 fF
+XB3 tap3 0 cap_cmim w=10.30u l=10.31u $ 160.9 fF
 
 .control
 set num_threads=1

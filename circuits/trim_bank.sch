@@ -50,7 +50,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 -160 0 0 {name=C0 model=cap_cmim w=4.5e-6 l=4.5e-6 
 C {lab_pin.sym} 0 -190 0 0 {name=l19 sig_type=std_logic lab=tap}
 N 0 -130 0 -30 {lab=d0}
 C {lab_pin.sym} 0 -30 0 1 {name=l20 sig_type=std_logic lab=d0}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M0 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M0 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l21 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 0 0 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 30 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -62,7 +62,7 @@ C {sg13g2_pr/cap_cmim.sym} 240 -160 0 0 {name=C1 model=cap_cmim w=4.5e-6 l=4.5e-
 C {lab_pin.sym} 240 -190 0 0 {name=l26 sig_type=std_logic lab=tap}
 N 240 -130 240 -30 {lab=d1}
 C {lab_pin.sym} 240 -30 0 1 {name=l27 sig_type=std_logic lab=d1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=M1 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=M1 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 0 0 0 {name=l28 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 240 0 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 30 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -74,7 +74,7 @@ C {sg13g2_pr/cap_cmim.sym} 480 -160 0 0 {name=C2 model=cap_cmim w=4.5e-6 l=4.5e-
 C {lab_pin.sym} 480 -190 0 0 {name=l33 sig_type=std_logic lab=tap}
 N 480 -130 480 -30 {lab=d2}
 C {lab_pin.sym} 480 -30 0 1 {name=l34 sig_type=std_logic lab=d2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=M2 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=M2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 0 0 0 {name=l35 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 480 0 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 30 0 1 {name=l37 sig_type=std_logic lab=vss}
@@ -86,7 +86,7 @@ C {sg13g2_pr/cap_cmim.sym} 720 -160 0 0 {name=C3 model=cap_cmim w=4.5e-6 l=4.5e-
 C {lab_pin.sym} 720 -190 0 0 {name=l40 sig_type=std_logic lab=tap}
 N 720 -130 720 -30 {lab=d3}
 C {lab_pin.sym} 720 -30 0 1 {name=l41 sig_type=std_logic lab=d3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M3 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M3 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 0 0 0 {name=l42 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 720 0 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 30 0 1 {name=l44 sig_type=std_logic lab=vss}
@@ -98,7 +98,7 @@ C {sg13g2_pr/cap_cmim.sym} 960 -160 0 0 {name=C4 model=cap_cmim w=4.5e-6 l=4.5e-
 C {lab_pin.sym} 960 -190 0 0 {name=l47 sig_type=std_logic lab=tap}
 N 960 -130 960 -30 {lab=d4}
 C {lab_pin.sym} 960 -30 0 1 {name=l48 sig_type=std_logic lab=d4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 0 0 0 {name=M4 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 0 0 0 {name=M4 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 0 0 0 {name=l49 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 960 0 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 30 0 1 {name=l51 sig_type=std_logic lab=vss}
@@ -110,7 +110,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 -160 0 0 {name=C5 model=cap_cmim w=4.5e-6 l=4.5e
 C {lab_pin.sym} 1200 -190 0 0 {name=l54 sig_type=std_logic lab=tap}
 N 1200 -130 1200 -30 {lab=d5}
 C {lab_pin.sym} 1200 -30 0 1 {name=l55 sig_type=std_logic lab=d5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 0 0 0 {name=M5 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 0 0 0 {name=M5 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 0 0 0 {name=l56 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1200 0 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 30 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -122,7 +122,7 @@ C {sg13g2_pr/cap_cmim.sym} 1440 -160 0 0 {name=C6 model=cap_cmim w=4.5e-6 l=4.5e
 C {lab_pin.sym} 1440 -190 0 0 {name=l61 sig_type=std_logic lab=tap}
 N 1440 -130 1440 -30 {lab=d6}
 C {lab_pin.sym} 1440 -30 0 1 {name=l62 sig_type=std_logic lab=d6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 0 0 0 {name=M6 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 0 0 0 {name=M6 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 0 0 0 {name=l63 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1440 0 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 30 0 1 {name=l65 sig_type=std_logic lab=vss}
@@ -131,9 +131,9 @@ C {lab_pin.sym} 1520 -130 0 1 {name=l66 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 1520 -70 0 1 {name=l67 sig_type=std_logic lab=b2_n}
 T {unit 6, bit b2} 1400 70 0 0 0.2 0.2 {}
 T {C0 to C6: cap_cmim 4.5 x 4.5 um, 31 fF. With the off switch in series one code moves the tap} 0 120 0 0 0.2 0.2 {}
-T {by about 15 fF, inside the 12 to 18 fF window at every corner.} 0 140 0 0 0.2 0.2 {}
-T {M0 to M6: 56 um in 14 fingers of 4 um (even count, shared drains). Ron of about 11 Ohm gives} 0 170 0 0 0.2 0.2 {}
-T {Q = 12 at 39 GHz against 1/(w Cu) at tt and 8 at ss_hot. A wider switch adds off capacitance} 0 190 0 0 0.2 0.2 {}
-T {and shrinks the step.} 0 210 0 0 0.2 0.2 {}
+T {by 15 to 19 fF over the corners. A larger swing puts the step of apn_p45 at 39 GHz above 3 deg.} 0 140 0 0 0.2 0.2 {}
+T {M0 to M6: 40 um in 10 fingers of 4 um (even count, shared drains). Its off capacitance of about} 0 170 0 0 0.2 0.2 {}
+T {22 fF leaves a code 18 fF of the unit at tt. Ron of about 15 Ohm gives Q = 9 at 39 GHz at code 7} 0 190 0 0 0.2 0.2 {}
+T {at tt and 5 at ss_hot. A narrower switch buys little more swing for its loss.} 0 210 0 0 0.2 0.2 {}
 T {R0 to R6: rhigh 0.5 x 40 um, about 119 kOhm. It holds the drain at 0 V when on and at vdd} 0 240 0 0 0.2 0.2 {}
 T {when off, and loads the unit by less than 1/500 of its admittance at 39 GHz.} 0 260 0 0 0.2 0.2 {}

@@ -26,5 +26,5 @@ NETWORKS = (
 )
 
 # trim bank seen at its tap at reset code 4, absorbed by the tap capacitor
-BANK_CODE4_FF = 168.7
+BANK_CODE4_FF = 160.9
 TAP_WIRE_UM = 30.0

@@ -25,6 +25,12 @@ BLEED_L_UM = 30.8
 BLEED_OHM = 100e3
 BLEED_C = 1.5e-15
 
+# apn_m45 moves about four times as far per fF of its tap as the networks on
+# Cb2, so its Cb1 absorbs the bank 20 fF (about one code) below the code-4
+# value. Its codes then sit where its phase and match change more slowly, and
+# trim takes out the offset this leaves at reset.
+BANK_OFFSET_FF = {"apn_m45": 20.0}
+
 
 def coupled_section(w0, q, r):
     """Section with Q_pole < 1: centre-tapped coil, bridging Ca, shunt Cb.
@@ -92,6 +98,10 @@ class Network:
     def tap_name(self):
         return "Cb1" if self.tap == "cb1" else "Cb2"
 
+    def bank(self):
+        """Bank capacitance that the tap capacitor gives up."""
+        return (design.BANK_CODE4_FF - BANK_OFFSET_FF.get(self.name, 0.0)) * 1e-15
+
     def nodes(self):
         """Top nodes of Cb1 and Cb2, and the node where the tap wire starts.
 
@@ -106,13 +116,14 @@ class Network:
     def drawn(self, bank=None):
         """Element values of the netlist.
 
-        The tap capacitor gives up the bank at reset code and the wire's
-        capacitance, and Cb2 the bleed's. The wire's inductance comes off
-        Lb2, or for a bank on Cb1 it moves from the winding halves into the
-        mutual inductance, so the T equivalent of the coil keeps its arms
-        and its shunt branch stays -M1 + 1/(s Cb1).
+        The tap capacitor gives up the bank (at reset code, or below it for
+        a network in BANK_OFFSET_FF) and the wire's capacitance, and Cb2 the
+        bleed's. The wire's inductance comes off Lb2, or for a bank on Cb1 it
+        moves from the winding halves into the mutual inductance, so the T
+        equivalent of the coil keeps its arms and its shunt branch stays
+        -M1 + 1/(s Cb1).
         """
-        bank = design.BANK_CODE4_FF * 1e-15 if bank is None else bank
+        bank = self.bank() if bank is None else bank
         wire_l = WIRE_L * design.TAP_WIRE_UM
         v = dict(self.values)
         v[self.tap_name()] -= bank + WIRE_C * design.TAP_WIRE_UM
@@ -153,7 +164,7 @@ def branches(net, realised=True, cap_scale=1.0, coil_q=design.COIL_Q, bank=None)
     holds: grid-sized cap_cmim with series resistance, the tap capacitor at
     the end of tap_wire with the bank, the bleed and coil loss.
     """
-    bank = design.BANK_CODE4_FF * 1e-15 if bank is None else bank
+    bank = net.bank() if bank is None else bank
     if realised:
         v = net.drawn(bank)
         cb1_node, cb2_node, wire_from = net.nodes()
@@ -296,7 +307,7 @@ def netlist(net, generator="cistap/synth.py"):
         w, l, real = cmim_size(v[name])
         taken = []
         if name == tap:
-            taken.append(f"bank ({design.BANK_CODE4_FF:g} fF) and wire")
+            taken.append(f"bank ({net.bank() * 1e15:.1f} fF) and wire")
         if name == "Cb2":
             taken.append("bleed")
         note = f", synthesised {synthesised[name] * 1e15:.1f} fF less {' and '.join(taken)}" if taken else ""

@@ -385,7 +385,9 @@ def report(delta, solved, band, omega_scale, nets, ripple):
                 f"{v['Ca1'] * 1e15:6.1f}  {v['Cb1'] * 1e15:6.1f}  {v['La2'] * 1e12:6.1f}  "
                 f"{v['Lb2'] * 1e12:6.1f}  {v['Ca2'] * 1e15:6.1f}  {v['Cb2'] * 1e15:6.1f}"
             )
-    print(f"drawn values take the bank ({design.BANK_CODE4_FF:g} fF), tap wire and bleed")
+    print(f"drawn values take the bank ({design.BANK_CODE4_FF:g} fF at code 4), tap wire and bleed")
+    for name, offset in networks.BANK_OFFSET_FF.items():
+        print(f"{name} takes the bank {offset:g} fF below its code-4 value")
 
     print("")
     print(f"relative ripple {BAND[0] / 1e9:.2f} to {BAND[1] / 1e9:.2f} GHz, deg, states 1 2 3 against state 0")

@@ -13,7 +13,7 @@ BANDS = ((24.25e9, 29.5e9), (37e9, 43.5e9))
 WIDE = (16e9, 48e9)
 
 
-def evaluate(frequency, s, codes, residual, reach):
+def evaluate(frequency, s, codes, residual, reach, step):
     s21 = s[:, :, 1, 0]
     inside = figures.band(frequency, design.F_LOW, design.F_HIGH)
     trimmed = np.zeros_like(inside)
@@ -24,6 +24,7 @@ def evaluate(frequency, s, codes, residual, reach):
         "rms_phase_error_deg": float(np.max(figures.rms_phase_error(s21[:, trimmed]))),
         "wide_phase_error_deg": float(np.max(np.abs(figures.phase_errors(s21[:, wide])))),
         "reach_deg": reach,
+        "step_deg": step,
         "insertion_loss_trimmed_db": float(np.max(-figures.gain_db(s21[:, inside]))),
         "rms_gain_error_trimmed_db": float(np.max(figures.rms_gain_error(s21[:, inside]))),
         "s11_trimmed_db": float(np.max(figures.gain_db(s[:, inside, 0, 0]))),
@@ -49,6 +50,7 @@ def main(argv=None):
     reset = phases[:, trim.RESET_CODE, :]
     own = figures.wrap(phases - reset[:, None, :])
     reach = trim.reach(own)
+    step = float(np.max(np.abs(np.diff(own, axis=1))))
 
     print("solving for codes with the committed table")
     codes, residual = trim.solve(reset, table)
@@ -56,7 +58,7 @@ def main(argv=None):
 
     print("sweeping 10 to 60 GHz at the chosen codes")
     frequency, s = rfdeck.sweep(folder, "trimmed", codes, "lin 201 10e9 60e9")
-    for name, value in evaluate(frequency, s, codes, residual, reach).items():
+    for name, value in evaluate(frequency, s, codes, residual, reach, step).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

@@ -28,3 +28,45 @@ xschem leaf with a commented subcircuit line
   xschem writes the top cell's ``.subckt`` line as a comment by default, and
   the bench then found no ``trim_bank``. The netlist rule sets
   ``top_is_subckt``, so every leaf is a real subcircuit in its port order.
+
+Type II bands narrower than the reference
+  With delta at 0.015 rad, matching each Type II centre to the Type I centre
+  needed Q_pole 0.82 for +90 and 0.65 for +45 and left band ratios of 2.05 and
+  2.25, under the 2.4 the cap corners need. The 0 deg network's error is odd,
+  so its band reaches DC and has no centre. Alignment now matches band edges:
+  +90 and +45 take the Q_pole at which their lower edge meets the reference's,
+  and 0 deg takes the lowest Q_pole whose upper edge covers the aligned band.
+  The aligned ratio is 2.43 around 32 GHz.
+
+Bank seen through its wire
+  With the tap capacitor split at the network's end of the tap wire, the
+  168.7 fF bank looked 7 % larger at 24 GHz and 29 % larger at 43.5 GHz behind
+  18 pH, and the realised relative ripple reached 3.35 deg against 3 deg. The
+  whole tap capacitor now sits at the bank's end of the wire, and the wire's
+  inductance is taken off Lb2 (Cb2 taps) or moved into M1 (Cb1 taps), which is
+  exact at every frequency. apn_0's coupling then reached 0.684, so its Q_pole
+  was raised to 0.5775 to keep k at 0.6.
+
+Gauss-Newton stepped into NaN
+  The step-halving accepted a NaN residual, because a comparison with NaN is
+  always false. A NaN now counts as a rise.
+
+Single hub section short of -14 dB
+  A single C1-L1 pi at the hub reached only -14.1 dB at ss_hot, because the
+  26 Ohm on resistance limits the match at the low band edge. A second hub
+  section (L0, 93 pH) lifts the hub to about 70 Ohm in band.
+
+Deck temperature over the corner's
+  A ``.temp`` line in a block bench overrode the temperature that sign-off sets
+  for the corner. The benches carry no ``.temp``.
+
+Two-point S-parameter sweep
+  ``sp lin 2 28e9 39e9`` returned one point, so the first trim table held the
+  28 GHz phase in both columns. The table and trim runs sweep 28 to 39 GHz in
+  1 GHz steps and pick both points, which must lie within 1 MHz.
+
+Idle window over a scan edge
+  The static-current windows ended at the next load's scan-enable edge, so the
+  first idle run read 0.76 uA where the operating point gives 0.08 uA. Every
+  window now ends 5 ns before the next edge, and the tap nodes get 1 us to
+  settle through their bleeds.

@@ -203,15 +203,6 @@ def library():
     return pool
 
 
-@pytest.fixture
-def say(capsys):
-    def emit(text):
-        with capsys.disabled():
-            print(f"  {text}", flush=True)
-
-    return emit
-
-
 @pytest.mark.parametrize("path", sources(), ids=lambda p: str(p.relative_to(ROOT)))
 def test_dc_path(path, library, say):
     assert path.exists(), f"{path.relative_to(ROOT)} missing, build it first (make netlists, make logic)"

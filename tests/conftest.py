@@ -1,0 +1,12 @@
+"""Shared test fixtures"""
+
+import pytest
+
+
+@pytest.fixture
+def say(capsys):
+    def emit(text):
+        with capsys.disabled():
+            print(f"  {text}", flush=True)
+
+    return emit
