@@ -70,3 +70,23 @@ Idle window over a scan edge
   first idle run read 0.76 uA where the operating point gives 0.08 uA. Every
   window now ends 5 ns before the next edge, and the tap nodes get 1 us to
   settle through their bleeds.
+
+Bank sized for 10 deg of reach
+  A bank of 45 fF units with 24 um switches gave 12 deg of reach at tt but
+  broke S11 (-5.7 dB), S22 (-6.0 dB) and the RMS gain error (1.83 dB), with a
+  6.9 deg step. The same cell sits on apn_m45, which moves about four times as
+  far per fF at 28 GHz; at code 0 it lost 57 % of its Cb1, reflected strongly
+  and lost 3 dB more than the other states. The bank went back to 31 fF units,
+  with the switch cut from 56 um to 40 um for a larger step.
+
+Reach limited by the step
+  apn_p90 and apn_p45 move about twice as far per fF at 39 GHz as at 28 GHz,
+  so with a 3 deg step at 39 GHz their reach at 28 GHz stays near 6 deg. No
+  fix exists within one bank cell of three bits. More bits on those two
+  networks, or a bank sized for each network, would be needed.
+
+apn_m45 match at code 0
+  apn_m45's S11 at code 0 limited any wider swing. apn_m45 now absorbs the
+  bank 20 fF (about one code) below its code-4 value, which gains 0.6 dB of
+  S11 and lowers its step, at the cost of about 3 deg of state-3 offset at
+  reset that trim removes.

@@ -24,8 +24,10 @@ and the test or run that covers it.
      - Each bank sits on the shunt capacitor with in-band leverage (Cb2 for
        +90 and +45, Cb1 for 0 and -45), sized for at least 10 deg of reach
        at 28 and 39 GHz and a step of at most 3 deg.
-     - trim bench figure ``reach_deg`` (row ``trim_reach``); solver test with
-       15 deg on the reference state (``tests/test_trim.py``)
+     - trim bench figures ``reach_deg`` and ``step_deg`` (rows ``trim_reach``
+       and ``trim_step``, both unmet after three recorded attempts and listed
+       in ``signoff/pending``); solver test with 15 deg on the reference state
+       (``tests/test_trim.py``)
    * - R2
      - Capacitor-only nodes make the operating point singular, and the
        transient fallback leaves the trim register metastable.

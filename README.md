@@ -34,7 +34,72 @@ path is passive and draws no static current.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/cistap.toml`
+on the schematic netlists: the xschem leaves (`sp4t`, `trim_bank`,
+`gate_driver`), the networks written by `make synth`, the logic netlist
+written by `make logic` and the lumped coil and line models. No layout has
+been drawn or extracted yet, and the model rows are not built. Worst is the
+worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the
+row names its own.
+
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+| phase error before trim, 24.25 to 43.5 GHz | 22.5 deg | 5.75 deg | ff_cold | sparams |
+| same, 8 mismatch samples | 22.5 deg | 5.30 deg | tt | sparams |
+| insertion loss, codes 0, 4, 7 | 12 dB | 7.75 dB | ss_hot | sparams |
+| RMS gain error, worst over 81 code choices | 1.0 dB | 0.42 dB | ss_hot | sparams |
+| S11, codes 0, 4, 7 | -8 dB | -9.10 dB | ss_hot | sparams |
+| S22, codes 0, 4, 7 | -8 dB | -9.15 dB | ss_hot | sparams |
+| RMS phase error after trim, both bands | 7 deg | 1.73 deg | tt | trim |
+| phase error at 28 GHz, logic acting | 22.5 deg | 3.07 deg (tt), 3.79 deg (all) | ss_cold | walk |
+| settling after a phase-word edge | 10 ns | 1.59 ns | ss_cold | walk |
+| static supply current | 1 uA | 0.063 uA | tt | idle |
+| insertion loss at 28 GHz (stretch) | 9 dB | 7.47 dB | ss_hot | sparams |
+| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 15.2 deg | ff_cold | trim |
+| model agreement, trimmed yield | 3 deg, 95 % | not built | | |
+| logic bench, reset test, flow slack | | not built | | |
+
+The project's own rows from the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| scan word order at the banks | 0 wrong bits | 0 | tt |
+| SP4T return loss, port and on throw, standalone | -14 dB | -14.45 dB, -14.42 dB | ss_hot |
+| trim reach, states 1 to 3 against state 0 | 10 deg | 5.59 deg (unmet) | ff_hot |
+| largest trim step | 3 deg | 5.27 deg (unmet, state 3) | tt |
+
+The walk bench simulates 63 ns (five states of 12 ns after a 3 ns reset) with
+a largest step of 1.2 ps, Gear integration and reltol 1e-4. Its ngspice CPU
+time in that run was 571 s at tt, 582 s at ss_hot, 630 s at ss_cold, 580 s
+at ff_hot and 563 s at ff_cold, and the whole sign-off run took 10.6 minutes
+on 8 cores. Rows that are not met stand in `signoff/pending` with their
+reasons.
+
+## Networks
+
+`make synth` solves Herrmann's Chebyshev equations by Gauss-Newton for four
+4th-order networks with delta = 0.015 rad, takes the Type I (-45 deg) network
+as the reference, and sets Q_pole of each Type II network so that the bands
+align. The Type II bands are narrower than the reference's, so alignment
+matches band edges rather than centres: +90 and +45 meet the reference's lower
+edge, and 0 deg covers the aligned upper edge. The aligned band runs from 20.6
+to 49.8 GHz (ratio 2.43, centre 32.0 GHz), which leaves room for the +-5 %
+that the capacitor corners move every network. The realised relative ripple
+of the element values with Q = 15 coils is at most 2.2 deg over 24.25 to
+43.5 GHz with every capacitor at 0.9 and 1.1 times its value.
+
+| network | Q_pole | k of the coupled coil | trim tap |
+|---|---|---|---|
+| apn_p90 | 0.550 | 0.536 | Cb2 |
+| apn_p45 | 0.552 | 0.534 | Cb2 |
+| apn_0 | 0.578 | 0.600 | Cb1 |
+| apn_m45 | (Type I) | 0.264 | Cb1 |
+
+The tap capacitor of each network sits at the bank's end of its tap wire and
+absorbs the bank at reset code 4 (160.9 fF), except apn_m45's, which absorbs
+it 20 fF lower to keep its match at code 0. These figures come from the
+model of the element values in `cistap/networks.py`, as `make synth` prints
+them.
 
 ## Set-up
 
