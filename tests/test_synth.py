@@ -31,15 +31,6 @@ PAPER_Q = {90: 0.55, 45: 0.55, 0: 0.60}
 TABLE_TOLERANCE = 0.20
 
 
-@pytest.fixture
-def say(capsys):
-    def emit(text):
-        with capsys.disabled():
-            print(f"  {text}", flush=True)
-
-    return emit
-
-
 @pytest.fixture(scope="module")
 def design_run():
     return synth.synthesise()
