@@ -5,14 +5,14 @@ CORNER ?= tt
 TEMP ?=
 BUILD := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 LEAVES := sp4t trim_bank gate_driver
 APNS := apn_p90 apn_p45 apn_0 apn_m45
 
-.PHONY: all synth netlists logic sparams trim trim-table test signoff clean
+.PHONY: all synth rebuilt netlists logic sparams trim trim-table test signoff clean
 
-all: synth netlists logic
+all: netlists logic rebuilt
 
 include mk/*.mk
 

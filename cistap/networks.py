@@ -1,10 +1,30 @@
 """APN element values, AC model and netlists"""
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from cistap import design
+
+PASSIVES = Path(__file__).resolve().parent.parent / "models" / "passives.spice"
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", word.lower())
+    if not match:
+        raise ValueError(f"{word!r} is not a SPICE number")
+    return float(match[1]) * SCALES.get(match[2] or "", 1.0)
+
+
+def passive_defaults(name, path=PASSIVES):
+    """Default parameters of one subcircuit of the passive models."""
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", Path(path).read_text())
+    if not match:
+        raise ValueError(f"{path}: no .subckt {name}")
+    return {key.lower(): spice_number(value) for key, value in re.findall(r"(\w+)=(\S+)", match[1])}
 
 # cap_cmim of the kit, w and l in um
 CMIM_AREA = 1.5e-15
@@ -13,10 +33,14 @@ CMIM_SERIES = 55e-3
 CMIM_GRID = 0.01
 CMIM_MIN_UM = 1.14
 
-# tap_wire of models/passives.spice, per um
-WIRE_L = 0.6e-12
-WIRE_R = 60e-3
-WIRE_C = 0.05e-15
+# tap_wire and coils as the generated netlists instantiate them, so the
+# absorption follows any change of the models' defaults
+_WIRE = passive_defaults("tap_wire")
+WIRE_L, WIRE_R, WIRE_C = _WIRE["lpu"], _WIRE["rpu"], _WIRE["cpu"]
+_COIL = passive_defaults("coil")
+if {key: _COIL[key] for key in ("q", "fq")} != {key: passive_defaults("coil_pair")[key] for key in ("q", "fq")}:
+    raise ValueError(f"{PASSIVES}: coil and coil_pair differ in q or fq")
+COIL_Q, COIL_Q_FREQ = _COIL["q"], _COIL["fq"]
 
 # rhigh bleed, 100 kOhm and 1.5 fF at res_typ, 10 to 40 GHz (measured in
 # ngspice, w = 0.5 um)
@@ -25,11 +49,6 @@ BLEED_L_UM = 30.8
 BLEED_OHM = 100e3
 BLEED_C = 1.5e-15
 
-# apn_m45 moves about four times as far per fF of its tap as the networks on
-# Cb2, so its Cb1 absorbs the bank 20 fF (about one code) below the code-4
-# value. Its codes then sit where its phase and match change more slowly, and
-# trim takes out the offset this leaves at reset.
-BANK_OFFSET_FF = {"apn_m45": 20.0}
 
 
 def coupled_section(w0, q, r):
@@ -100,7 +119,7 @@ class Network:
 
     def bank(self):
         """Bank capacitance that the tap capacitor gives up."""
-        return (design.BANK_CODE4_FF - BANK_OFFSET_FF.get(self.name, 0.0)) * 1e-15
+        return (design.BANK_CODE4_FF - design.BANK_OFFSET_FF.get(self.name, 0.0)) * 1e-15
 
     def nodes(self):
         """Top nodes of Cb1 and Cb2, and the node where the tap wire starts.
@@ -117,7 +136,7 @@ class Network:
         """Element values of the netlist.
 
         The tap capacitor gives up the bank (at reset code, or below it for
-        a network in BANK_OFFSET_FF) and the wire's capacitance, and Cb2 the
+        a network in design.BANK_OFFSET_FF) and the wire's capacitance, and Cb2 the
         bleed's. The wire's inductance comes off Lb2, or for a bank on Cb1 it
         moves from the winding halves into the mutual inductance, so the T
         equivalent of the coil keeps its arms and its shunt branch stays
@@ -157,7 +176,7 @@ def scale(name, offset, kind, tap, sections, omega_scale, centre, r=design.Z0):
 # two branches with a 2x2 impedance block. Node "vss" is the reference.
 
 
-def branches(net, realised=True, cap_scale=1.0, coil_q=design.COIL_Q, bank=None):
+def branches(net, realised=True, cap_scale=1.0, coil_q=COIL_Q, bank=None):
     """Branch list of one network.
 
     Ideal gives the synthesised values. Realised gives what the netlist
@@ -181,7 +200,7 @@ def branches(net, realised=True, cap_scale=1.0, coil_q=design.COIL_Q, bank=None)
             out.append(("rc", (a, b), (0.0, c * cap_scale)))
 
     def coil_r(l):
-        return 2 * np.pi * design.COIL_Q_FREQ * l / coil_q if loss else 0.0
+        return 2 * np.pi * COIL_Q_FREQ * l / coil_q if loss else 0.0
 
     # section 1
     out.append(("pair", (("in", "ct"), ("ct", "mid")), (coil_r(v["La1"]), v["La1"], v["M1"])))

@@ -89,7 +89,7 @@ def run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     environment = dict(os.environ)
-    environment.setdefault("PDK", "ihp-sg13g2")
+    environment["PDK"] = "ihp-sg13g2"
     if "SPICE_USERINIT_DIR" not in environment:
         init = Path(environment["PDK_ROOT"]) / environment["PDK"] / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(init, folder / ".spiceinit")

@@ -386,7 +386,7 @@ def report(delta, solved, band, omega_scale, nets, ripple):
                 f"{v['Lb2'] * 1e12:6.1f}  {v['Ca2'] * 1e15:6.1f}  {v['Cb2'] * 1e15:6.1f}"
             )
     print(f"drawn values take the bank ({design.BANK_CODE4_FF:g} fF at code 4), tap wire and bleed")
-    for name, offset in networks.BANK_OFFSET_FF.items():
+    for name, offset in design.BANK_OFFSET_FF.items():
         print(f"{name} takes the bank {offset:g} fF below its code-4 value")
 
     print("")

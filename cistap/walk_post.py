@@ -66,9 +66,9 @@ def evaluate(time, output, word_bits, vdd):
     if len(moments) != 4:
         raise ValueError(f"{len(moments)} phase-word edges found, 4 expected")
     centres, degrees, amplitude = demod.phase(time, output, CARRIER_HZ)
-    bounds = [moments[0] - 10e-9, *moments, time[-1]]
+    ends = [*moments, time[-1]]
     finals, levels = [], []
-    for start, end in zip(bounds[:-1], bounds[1:]):
+    for end in ends:
         window = (centres > end - FINAL_WINDOW) & (centres <= end)
         if not np.any(window):
             raise ValueError("a state is too short to read its final phase")
@@ -76,7 +76,7 @@ def evaluate(time, output, word_bits, vdd):
         levels.append(float(np.mean(amplitude[window])))
     errors = [wrap(finals[state] - finals[0] - STEP_DEG * state) for state in range(4)]
     errors.append(wrap(finals[4] - finals[0]))
-    settles = [demod.settle_time(centres, degrees, moments[index], bounds[index + 2], finals[index + 1], TOLERANCE_DEG)
+    settles = [demod.settle_time(centres, degrees, moments[index], ends[index + 1], finals[index + 1], TOLERANCE_DEG)
                for index in range(4)]
     found = {"phase_error_deg": float(np.max(np.abs(errors))), "settle_ns": float(max(settles) * 1e9)}
     for state in range(1, 4):

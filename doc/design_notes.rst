@@ -90,3 +90,14 @@ apn_m45 match at code 0
   bank 20 fF (about one code) below its code-4 value, which gains 0.6 dB of
   S11 and lowers its step, at the cost of about 3 deg of state-3 offset at
   reset that trim removes.
+
+Kit name from the environment
+  The machine's environment sets PDK to another kit, and the trim-table run
+  kept it, so ngspice looked for its start-up file under the wrong kit. The
+  Makefile and the RF deck runner now set PDK to ihp-sg13g2 themselves.
+
+Generated files could go stale
+  A build rewrote the committed networks in place, and nothing rebuilt the
+  committed trim table, so either could differ from its generator without a
+  failure. The build now writes fresh copies under build/, and sign-off's
+  rebuilt check holds the committed files equal to them.

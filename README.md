@@ -137,6 +137,17 @@ Shift the scan word in with `scan_en` high, first bit first: the first bit
 lands in trim3[2] and the twelfth in trim0[0]. `make trim-table` remakes the
 sensitivity table `cistap/trim_table.csv` at the typical corner.
 
+## Generated files
+
+The four networks in `circuits/apn_*.spice` and the sensitivity table
+`cistap/trim_table.csv` are generated and committed, and every bench reads the
+committed copies. `make synth` and `make trim-table` rewrite them. `make all`
+builds fresh copies under `build/`, and sign-off requires each committed file
+to equal its fresh copy, so change the synthesis, the passive models or a leaf
+cell and then run `make synth trim-table` before you commit. Synthesis reads
+the tap wire and coil defaults from `models/passives.spice`, so the absorbed
+wire always matches the one the networks instantiate.
+
 ## Sign-off
 
 `signoff run signoff/cistap.toml` runs every bench at every corner of the
