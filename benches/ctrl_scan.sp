@@ -137,6 +137,8 @@ echo "ctrl_code1 = $&code1"
 echo "ctrl_code2 = $&code2"
 echo "ctrl_code3 = $&code3"
 echo "ctrl_errors = $&ctrl_errors"
+* quit here, or batch mode runs the .tran line a second time
+quit
 .endc
 
 .end

@@ -38,7 +38,8 @@ Rload rf_out 0 50
 Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap
 Xbout scan_load scan_out vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
+* 1.2 ps is 30 steps a carrier period; the step is held there, not by reltol
 .tran 1p {start + 5 * dwell} 0 1.2p
 
 * trim bits read back after reset and at the end
@@ -72,4 +73,6 @@ save v(rf_out) v(phase0) v(phase1) v(xdut.t0_0) v(xdut.t0_1) v(xdut.t0_2) v(xdut
 + v(xdut.t1_2) v(xdut.t2_0) v(xdut.t2_1) v(xdut.t2_2) v(xdut.t3_0) v(xdut.t3_1) v(xdut.t3_2)
 run
 wrdata walk_rf.txt v(rf_out) v(phase0) v(phase1)
+* quit here, or batch mode runs the .tran line a second time
+quit
 .endc

@@ -101,3 +101,19 @@ Generated files could go stale
   committed trim table, so either could differ from its generator without a
   failure. The build now writes fresh copies under build/, and sign-off's
   rebuilt check holds the committed files equal to them.
+
+Walk bench too slow for CI
+  The walk bench ran reltol 1e-4, at which the truncation-error control held
+  the accepted step near 0.76 ps, well inside the 1.2 ps limit, and rejected
+  one step in four (29,234 of 112,240 time points for 63 ns at tt, counted
+  with ngspice's rusage on the networks before their last resizing). In one CI
+  run, walk at tt had not finished after its 40 minutes. Its control section also ended without ``quit``,
+  so batch mode ran the ``.tran`` line a second time after the figures had
+  been written. The deck now runs reltol 1e-3 with the 1.2 ps limit (30 steps
+  a carrier period), which then sets the step (52,631 points, 60 rejected,
+  same count), and ends with ``quit``. At tt, on the present netlist, the
+  phase error went from 3.066 to 3.135 deg, the settling time from 0.892 to
+  0.873 ns and the ngspice CPU time from 613 s to 178 s. On the earlier
+  networks a 2 ps limit moved state 3 by 0.33 deg and a 3 ps limit by 1 deg,
+  so the limit stays at 1.2 ps. The design-only scan deck had the same
+  missing ``quit``.
