@@ -35,9 +35,10 @@ path is passive and draws no static current.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/cistap.toml`
-on the schematic netlists: the xschem leaves (`sp4t`, `trim_bank`,
-`gate_driver`), the networks written by `make synth`, the logic netlist
-written by `make logic` and the lumped coil and line models. No layout has
+(the CI run of commit 9b3d83a on a clean clone) on the schematic netlists:
+the xschem leaves (`sp4t`, `trim_bank`, `gate_driver`), the networks
+written by `make synth`, the logic netlist written by `make logic` and the
+lumped coil and line models. No layout has
 been drawn or extracted yet, and the model rows are not built. Worst is the
 worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the
 row names its own.
@@ -51,8 +52,8 @@ row names its own.
 | S11, codes 0, 4, 7 | -8 dB | -9.10 dB | ss_hot | sparams |
 | S22, codes 0, 4, 7 | -8 dB | -9.15 dB | ss_hot | sparams |
 | RMS phase error after trim, both bands | 7 deg | 1.73 deg | tt | trim |
-| phase error at 28 GHz, logic acting | 22.5 deg | 3.07 deg (tt), 3.79 deg (all) | ss_cold | walk |
-| settling after a phase-word edge | 10 ns | 1.59 ns | ss_cold | walk |
+| phase error at 28 GHz, logic acting | 22.5 deg | 3.14 deg (tt), 3.74 deg (all) | ss_cold | walk |
+| settling after a phase-word edge | 10 ns | 1.57 ns | ss_cold | walk |
 | static supply current | 1 uA | 0.063 uA | tt | idle |
 | insertion loss at 28 GHz (stretch) | 9 dB | 7.47 dB | ss_hot | sparams |
 | phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 15.2 deg | ff_cold | trim |
@@ -69,10 +70,11 @@ The project's own rows from the same run:
 | largest trim step | 3 deg | 5.27 deg (unmet, state 3) | tt |
 
 The walk bench simulates 63 ns (five states of 12 ns after a 3 ns reset) with
-a largest step of 1.2 ps, Gear integration and reltol 1e-4. Its ngspice CPU
-time in that run was 571 s at tt, 582 s at ss_hot, 630 s at ss_cold, 580 s
-at ff_hot and 563 s at ff_cold, and the whole sign-off run took 10.6 minutes
-on 8 cores. Rows that are not met stand in `signoff/pending` with their
+a largest step of 1.2 ps, Gear integration and reltol 1e-3. In that run, held
+to two cores with `taskset` so that two ngspice runs shared them, each walk
+corner took 144 s at tt, 142 s at ss_hot, 134 s at ss_cold, 122 s at ff_hot
+and 135 s at ff_cold (from the run folder's file times), and the whole of CI
+took 7.7 minutes. Rows that are not met stand in `signoff/pending` with their
 reasons.
 
 ## Networks
