@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 LEAVES := sp4t trim_bank gate_driver
 APNS := apn_p90 apn_p45 apn_0 apn_m45
 
-.PHONY: all synth rebuilt netlists logic sparams trim trim-table test signoff clean
+.PHONY: all synth rebuilt netlists logic sparams trim trim-table blocks test signoff clean
 
 all: netlists logic rebuilt
 
@@ -25,6 +25,19 @@ trim:
 
 trim-table: all
 	$(PYTHON) -m cistap.trim_table --out cistap/trim_table.csv
+
+# design-only block benches at tt: they print their figures and judge
+# nothing; sign-off judges the blocks through the benches in signoff/cistap.toml
+BLOCK_BENCHES := apn gate_driver trim_bank ctrl_scan
+blocks: all
+	mkdir -p $(BUILD)/blocks
+	for bench in $(BLOCK_BENCHES); do \
+	  echo "== $$bench"; \
+	  SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice \
+	    ngspice -b benches/$$bench.sp > $(BUILD)/blocks/$$bench.log 2>&1 \
+	    || { echo "$$bench: ngspice failed, see $(BUILD)/blocks/$$bench.log"; exit 1; }; \
+	  grep -E '^[a-z][a-z0-9_]* = ' $(BUILD)/blocks/$$bench.log; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests

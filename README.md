@@ -122,6 +122,11 @@ Pass the tests:
 ff_hot, ff_cold), and `TEMP` moves its temperature, for example
 `make sparams CORNER=ss_hot TEMP=-40`.
 
+`make blocks` runs the design-only block benches at tt (the four networks
+alone, the gate driver, the trim bank per code and the logic's scan and
+decode) and prints their figures. They judge nothing; the rows above are
+judged only by `signoff run`.
+
 ## Trim
 
 Production trim measures S21 of the four states at reset code 4 at 28 and
