@@ -11,5 +11,10 @@ $(BUILD)/synth/apn_p90.spice: cistap/synth.py cistap/networks.py cistap/design.p
 	@mkdir -p $(@D)
 	$(PYTHON) -m cistap.synth --out $(@D)
 
-$(BUILD)/trim_table/trim_table.csv: netlists logic cistap/trim_table.py cistap/rfdeck.py $(APNS:%=circuits/%.spice)
+# The table simulates the RF path alone, so it depends on its netlist files
+# and not on the phony netlists target, which would rerun it on every make.
+RF_PATH := $(LEAVES:%=$(BUILD)/xschem/%.spice) circuits/cistap_rf.spice circuits/sp4t_matched.spice \
+  models/passives.spice $(APNS:%=circuits/%.spice)
+$(BUILD)/trim_table/trim_table.csv: $(RF_PATH) cistap/trim_table.py cistap/rfdeck.py cistap/trim.py \
+  cistap/touchstone.py cistap/figures.py cistap/design.py
 	$(PYTHON) -m cistap.trim_table --out $@ --folder $(@D)
