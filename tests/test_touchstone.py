@@ -44,7 +44,7 @@ def test_grid_mismatch_fails(tmp_path):
 
 def test_non_finite_value_fails(tmp_path):
     print("a nan in the data")
-    text = (CASES / "die_good_s0.s2p").read_text().replace("e-02", "e-02", 1)
+    text = (CASES / "die_good_s0.s2p").read_text()
     lines = text.splitlines()
     lines[5] = lines[5].rsplit(" ", 1)[0] + " nan"
     path = tmp_path / "bad_s0.s2p"
