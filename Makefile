@@ -7,18 +7,14 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 
-LEAVES := sp4t trim_bank gate_driver
+LEAVES := sp4t trim_bank trim_bank_fine gate_driver
 APNS := apn_p90 apn_p45 apn_0 apn_m45
 
 .PHONY: all synth rebuilt netlists logic sparams trim trim-table blocks test signoff clean
 
-all: netlists logic rebuilt
+all: netlists logic layout rebuilt
 
 include mk/*.mk
-
-# all four states from 10 to 60 GHz at codes 0, 4 and 7
-sparams: all
-	signoff sim signoff/cistap.toml sparams --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 trim:
 	$(PYTHON) -m cistap.trim $(DUT)
@@ -28,7 +24,7 @@ trim-table: all
 
 # design-only block benches at tt: they print their figures and judge
 # nothing; sign-off judges the blocks through the benches in signoff/cistap.toml
-BLOCK_BENCHES := apn gate_driver trim_bank ctrl_scan
+BLOCK_BENCHES := apn gate_driver trim_bank trim_bank_fine ctrl_scan
 blocks: all
 	mkdir -p $(BUILD)/blocks
 	for bench in $(BLOCK_BENCHES); do \

@@ -31,10 +31,12 @@ let sp4t_s11_db = vecmax(db(S_1_1))
 let sp4t_s22_db = vecmax(db(S_2_2))
 let sp4t_loss_db = -db(S_2_1[last])
 let sp4t_isolation_db = -db(S_3_1[last])
+let sp4t_return_loss_db = max(sp4t_s11_db, sp4t_s22_db)
 echo "sp4t_s11_db = $&sp4t_s11_db"
 echo "sp4t_s22_db = $&sp4t_s22_db"
 echo "sp4t_loss_db = $&sp4t_loss_db"
 echo "sp4t_isolation_db = $&sp4t_isolation_db"
+echo "sp4t_return_loss_db = $&sp4t_return_loss_db"
 .endc
 
 .end

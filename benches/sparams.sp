@@ -2,6 +2,7 @@
 
 .include ../build/xschem/sp4t.spice
 .include ../build/xschem/trim_bank.spice
+.include ../build/xschem/trim_bank_fine.spice
 .include ../build/xschem/gate_driver.spice
 .include ../circuits/cistap_rf.spice
 

@@ -4,7 +4,6 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.temp 27
 
 .include build/xschem/trim_bank.spice
 
@@ -88,6 +87,16 @@ echo "step28_min_ff = $&step28_min"
 echo "step28_max_ff = $&step28_max"
 echo "step39_min_ff = $&step39_min"
 echo "step39_max_ff = $&step39_max"
+
+* find the worst differential non-linearity in LSB of each band's own mean step
+let lsb28 = (c28_all[7] - c28_all[0]) / 7
+let lsb39 = (c39_all[7] - c39_all[0]) / 7
+let dnl28 = vecmax(abs(step28 / lsb28 - 1))
+let dnl39 = vecmax(abs(step39 / lsb39 - 1))
+let dnl = (dnl28 + dnl39 + abs(dnl28 - dnl39)) / 2
+echo "dnl28_lsb = $&dnl28"
+echo "dnl39_lsb = $&dnl39"
+echo "dnl_lsb = $&dnl"
 .endc
 
 .end

@@ -1,7 +1,8 @@
 * CISTAP RF path
 
-* The leaf cells sp4t, trim_bank and gate_driver come from their xschem
-* netlists, which the deck includes, so that sign-off can put its own in.
+* The leaf cells sp4t, trim_bank, trim_bank_fine and gate_driver come from
+* their xschem netlists, which the deck includes, so that sign-off can put its
+* own in.
 .include ../models/passives.spice
 .include sp4t_matched.spice
 .include apn_p90.spice
@@ -38,11 +39,11 @@ Xapn1 n1i n1o tap1 vss apn_p45
 Xapn2 n2i n2o tap2 vss apn_0
 Xapn3 n3i n3o tap3 vss apn_m45
 
-* trim banks at their shunt capacitors
+* trim banks at their shunt capacitors, the fine size on the Cb1 taps
 Xbank0 tap0 t0_0 t0_1 t0_2 vdd vss trim_bank
 Xbank1 tap1 t1_0 t1_1 t1_2 vdd vss trim_bank
-Xbank2 tap2 t2_0 t2_1 t2_2 vdd vss trim_bank
-Xbank3 tap3 t3_0 t3_1 t3_2 vdd vss trim_bank
+Xbank2 tap2 t2_0 t2_1 t2_2 vdd vss trim_bank_fine
+Xbank3 tap3 t3_0 t3_1 t3_2 vdd vss trim_bank_fine
 
 * estimated wire loads of the drive nets, 60 um of Metal2 at 0.1 fF/um
 Xwon0 on0 vss cparasitic c=6f

@@ -22,13 +22,14 @@ C {ipin.sym} -400 20 0 0 {name=p13 lab=off2}
 C {ipin.sym} -400 50 0 0 {name=p14 lab=off3}
 C {iopin.sym} -400 80 0 0 {name=p15 lab=vss}
 T {hub match and DC return} 80 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 120 -300 0 0 {name=C1 model=cap_cmim w=6.55e-6 l=6.55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -300 0 0 {name=C1 model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
 N 120 -330 120 -350 {lab=port}
 C {lab_pin.sym} 120 -350 1 0 {name=l1 sig_type=std_logic lab=port}
 N 120 -270 120 -250 {lab=vss}
 C {lab_pin.sym} 120 -250 3 0 {name=l2 sig_type=std_logic lab=vss}
-T {65 fF: middle shunt of the
-two-section hub match} 140 -260 0 0 0.2 0.2 {}
+T {95 fF: middle shunt of the
+two-section hub match, set with
+L0 and L1 on the drawn hub} 140 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 420 -300 0 0 {name=RB w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 420 -330 420 -350 {lab=port}
 C {lab_pin.sym} 420 -350 1 0 {name=l3 sig_type=std_logic lab=port}
@@ -37,7 +38,7 @@ C {lab_pin.sym} 420 -250 3 0 {name=l4 sig_type=std_logic lab=vss}
 T {100 kOhm: holds the RF path at
 0 V} 440 -260 0 0 0.2 0.2 {}
 T {path 0} 40 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=MS0 w=35u l=0.13u ng=14 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=MS0 w=30u l=0.13u ng=12 model=sg13_lv_nmos spiceprefix=X m=1}
 N 220 -90 220 -110 {lab=hub}
 C {lab_pin.sym} 220 -110 1 0 {name=l5 sig_type=std_logic lab=hub}
 N 180 -60 160 -60 {lab=gs0}
@@ -46,9 +47,11 @@ N 220 -30 220 -10 {lab=t0}
 C {lab_pin.sym} 220 -10 3 0 {name=l7 sig_type=std_logic lab=t0}
 N 220 -60 240 -60 {lab=vss}
 C {lab_pin.sym} 240 -60 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {35 um in 2.5 um fingers: 26
-Ohm at ss_hot sets the loss
-and the match floor} 240 -20 0 0 0.2 0.2 {}
+T {30 um in 2.5 um fingers: about
+30 Ohm at ss_hot. The drawn cell's
+finger straps add hub capacitance
+in step with the width, and 30 um
+gave the best return loss} 240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 80 -60 0 0 {name=RS0 w=0.5e-6 l=3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 80 -90 80 -110 {lab=on0}
 C {lab_pin.sym} 80 -110 1 0 {name=l9 sig_type=std_logic lab=on0}
@@ -64,16 +67,17 @@ N 220 170 220 190 {lab=vss}
 C {lab_pin.sym} 220 190 3 0 {name=l13 sig_type=std_logic lab=vss}
 N 220 140 240 140 {lab=vss}
 C {lab_pin.sym} 240 140 2 0 {name=l14 sig_type=std_logic lab=vss}
-T {20 um: 26 dB isolation at
-ss_hot, off capacitance is
-part of the throw match} 240 180 0 0 0.2 0.2 {}
+T {20 um: 20.6 dB isolation at
+43.5 GHz and ss_hot, extracted
+(budget 20 dB). Its off capacitance
+is part of the throw match} 240 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 80 140 0 0 {name=RH0 w=0.5e-6 l=3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 80 110 80 90 {lab=off0}
 C {lab_pin.sym} 80 90 1 0 {name=l15 sig_type=std_logic lab=off0}
 N 80 170 80 190 {lab=gh0}
 C {lab_pin.sym} 80 190 3 0 {name=l16 sig_type=std_logic lab=gh0}
 T {path 1} 560 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -60 0 0 {name=MS1 w=35u l=0.13u ng=14 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -60 0 0 {name=MS1 w=30u l=0.13u ng=12 model=sg13_lv_nmos spiceprefix=X m=1}
 N 740 -90 740 -110 {lab=hub}
 C {lab_pin.sym} 740 -110 1 0 {name=l17 sig_type=std_logic lab=hub}
 N 700 -60 680 -60 {lab=gs1}
@@ -102,7 +106,7 @@ C {lab_pin.sym} 600 90 1 0 {name=l27 sig_type=std_logic lab=off1}
 N 600 170 600 190 {lab=gh1}
 C {lab_pin.sym} 600 190 3 0 {name=l28 sig_type=std_logic lab=gh1}
 T {path 2} 1080 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -60 0 0 {name=MS2 w=35u l=0.13u ng=14 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -60 0 0 {name=MS2 w=30u l=0.13u ng=12 model=sg13_lv_nmos spiceprefix=X m=1}
 N 1260 -90 1260 -110 {lab=hub}
 C {lab_pin.sym} 1260 -110 1 0 {name=l29 sig_type=std_logic lab=hub}
 N 1220 -60 1200 -60 {lab=gs2}
@@ -131,7 +135,7 @@ C {lab_pin.sym} 1120 90 1 0 {name=l39 sig_type=std_logic lab=off2}
 N 1120 170 1120 190 {lab=gh2}
 C {lab_pin.sym} 1120 190 3 0 {name=l40 sig_type=std_logic lab=gh2}
 T {path 3} 1600 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -60 0 0 {name=MS3 w=35u l=0.13u ng=14 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -60 0 0 {name=MS3 w=30u l=0.13u ng=12 model=sg13_lv_nmos spiceprefix=X m=1}
 N 1780 -90 1780 -110 {lab=hub}
 C {lab_pin.sym} 1780 -110 1 0 {name=l41 sig_type=std_logic lab=hub}
 N 1740 -60 1720 -60 {lab=gs3}

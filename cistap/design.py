@@ -21,12 +21,27 @@ NETWORKS = (
     ("apn_m45", -45.0, "I", "cb1"),
 )
 
-# trim bank seen at its tap at reset code 4, absorbed by the tap capacitor
-BANK_CODE4_FF = 160.9
+# trim bank cell on each tap. apn_0 and apn_m45 take the fine bank on Cb1,
+# because apn_m45 moves about four times as far per fF as the networks on Cb2
+# and the full-size bank detunes its match at codes 0 and 7.
+BANK_CELLS = {
+    "apn_p90": "trim_bank",
+    "apn_p45": "trim_bank",
+    "apn_0": "trim_bank_fine",
+    "apn_m45": "trim_bank_fine",
+}
+
+# Capacitance of each drawn bank at reset code 4 and 31 GHz, from
+# benches/trim_bank.sp and benches/trim_bank_fine.sp on the extracted cells at
+# tt. Measure it again after any change to a bank's layout, because wiring adds
+# about 20 fF to the schematic's figure.
+BANK_CELL_CODE4_FF = {"trim_bank": 179.3, "trim_bank_fine": 96.5}
+
+# bank that each tap capacitor absorbs, fF
+BANK_CODE4_FF = {name: BANK_CELL_CODE4_FF[cell] for name, cell in BANK_CELLS.items()}
 TAP_WIRE_UM = 30.0
 
-# apn_m45 moves about four times as far per fF of its tap as the networks on
-# Cb2, so its Cb1 absorbs the bank 20 fF (about one code) below the code-4
-# value. Its codes then sit where its phase and match change more slowly, and
-# trim takes out the offset this leaves at reset.
-BANK_OFFSET_FF = {"apn_m45": 20.0}
+# apn_m45 absorbs its bank about one code (7 fF) below the code-4 value, which
+# evens its match at codes 0 and 7. Trim takes out the offset this leaves at
+# reset.
+BANK_OFFSET_FF = {"apn_m45": 7.0}

@@ -10,7 +10,7 @@ import numpy as np
 from . import touchstone
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ("sp4t", "trim_bank", "gate_driver")
+LEAVES = ("sp4t", "trim_bank", "trim_bank_fine", "gate_driver")
 STATES = 4
 
 # typical kit corner, for runs outside sign-off

@@ -385,7 +385,9 @@ def report(delta, solved, band, omega_scale, nets, ripple):
                 f"{v['Ca1'] * 1e15:6.1f}  {v['Cb1'] * 1e15:6.1f}  {v['La2'] * 1e12:6.1f}  "
                 f"{v['Lb2'] * 1e12:6.1f}  {v['Ca2'] * 1e15:6.1f}  {v['Cb2'] * 1e15:6.1f}"
             )
-    print(f"drawn values take the bank ({design.BANK_CODE4_FF:g} fF at code 4), tap wire and bleed")
+    print("drawn values take the bank at code 4, the tap wire and the bleed")
+    for name, cell in design.BANK_CELLS.items():
+        print(f"{name} takes {cell} at {design.BANK_CODE4_FF[name]:g} fF")
     for name, offset in design.BANK_OFFSET_FF.items():
         print(f"{name} takes the bank {offset:g} fF below its code-4 value")
 

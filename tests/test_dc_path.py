@@ -13,6 +13,7 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 REQUIRED = [
     "build/xschem/sp4t.spice",
     "build/xschem/trim_bank.spice",
+    "build/xschem/trim_bank_fine.spice",
     "build/xschem/gate_driver.spice",
     "build/logic/cistap_ctrl.spice",
     "models/passives.spice",

@@ -209,7 +209,7 @@ def test_tap_absorbed(design_run, say):
     net = nets[-1]
     bare = networks.sparams(networks.branches(net, realised=True, coil_q=None, bank=0.0), freq)
     loaded = networks.branches(net, realised=True, coil_q=None, bank=0.0)
-    loaded.append(("rc", ("tap", "vss"), (0.0, design.BANK_CODE4_FF * 1e-15)))
+    loaded.append(("rc", ("tap", "vss"), (0.0, design.BANK_CODE4_FF[net.name] * 1e-15)))
     wrong = networks.sparams(loaded, freq)
     assert np.degrees(np.max(np.abs(np.angle(wrong["S21"] / bare["S21"])))) > 5.0
 
@@ -254,11 +254,45 @@ def test_generated_subcircuits(design_run, say):
 
 def test_bench_tap_load(say):
     text = (ROOT / "benches" / "apn.sp").read_text()
-    loads = re.findall(r"^XB\d\s+tap\d\s+0\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
+    loads = re.findall(r"^XB(\d)\s+tap(\d)\s+0\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
     assert len(loads) == 4
-    for w, l in loads:
+    for load, tap, w, l in loads:
+        assert load == tap
+        name = design.NETWORKS[int(tap)][0]
         value = networks.cmim_value(float(w), float(l)) * 1e15
-        assert abs(value - design.BANK_CODE4_FF) < 0.5
+        assert abs(value - design.BANK_CODE4_FF[name]) < 0.5, f"tap{tap} of {name} loads {value:.1f} fF"
+        say(f"bench tap{tap} loads {value:.1f} fF, {name} absorbs {design.BANK_CODE4_FF[name]:g} fF")
     for name, _, _, _ in design.NETWORKS:
         assert f".include ../circuits/{name}.spice" in text
-    say(f"bench taps load {design.BANK_CODE4_FF:g} fF")
+
+
+def bank_sizes_drawn(text):
+    """Cell to (cap_cmim side in um, switch fingers) from the layout rules."""
+    sizes = {}
+    for cell, key, value in re.findall(r"^\$\(BUILD\)/layout/(\w+)\.gds: export (BANK_\w+) := (\S+)$", text, re.M):
+        sizes.setdefault(cell, {})[key] = value
+    return {cell: (float(v["BANK_UNIT_UM"]), int(v["BANK_FINGERS"])) for cell, v in sizes.items()}
+
+
+def bank_sizes_netlisted(text):
+    """cap_cmim sides and (width, fingers) of the 4 um finger switches in a bank netlist."""
+    caps = set(re.findall(r"cap_cmim w=([\d.e-]+) l=([\d.e-]+)", text))
+    switches = set(re.findall(r"sg13_lv_nmos w=([\d.]+)u l=0\.13u ng=(\d+)", text))
+    return caps, switches
+
+
+def test_bank_layout_matches_schematic(say):
+    # the layout script draws each bank from the sizes its make rule sets
+    drawn = bank_sizes_drawn((ROOT / "mk" / "layout.mk").read_text())
+    assert set(drawn) == set(design.BANK_CELL_CODE4_FF), f"layout rules size {sorted(drawn)}"
+    for cell, (side, fingers) in drawn.items():
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        assert path.exists(), f"{path} missing, run make netlists"
+        caps, switches = bank_sizes_netlisted(path.read_text())
+        assert caps == {(f"{side:g}e-6", f"{side:g}e-6")}, f"{cell}: schematic units {caps}, layout {side} um"
+        assert switches == {(f"{4 * fingers:g}", str(fingers))}, f"{cell}: schematic switches {switches}"
+        say(f"{cell}: cap_cmim {side:g} um and {fingers} fingers in both layout rule and schematic")
+
+    # a rule that leaves out the finger count must fail
+    with pytest.raises(KeyError):
+        bank_sizes_drawn("$(BUILD)/layout/x.gds: export BANK_UNIT_UM := 4.5\n")
