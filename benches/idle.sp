@@ -2,6 +2,7 @@
 
 .include ../build/xschem/sp4t.spice
 .include ../build/xschem/trim_bank.spice
+.include ../build/xschem/trim_bank_fine.spice
 .include ../build/xschem/gate_driver.spice
 .include ../circuits/cistap.spice
 
@@ -13,11 +14,13 @@ Vdrive vdrive 0 PWL(0 0 1n {vdd})
 Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
 Vphase ph_src 0 0
 
-* scan loads: all zeros at 1000 ns, all ones at 2240 ns, then the solver's word
-* for codes 1, 6, 3, 5 (states 0 to 3) at 3480 ns, 101011110001 with trim3[2]
-* first. Data changes while the clock is low; the clock rises 10 ns into each
-* bit. Each window lasts 1 us, because the tap nodes settle through their
-* 100 kOhm bleeds with a time constant near 40 ns.
+* scan loads: all zeros at 1000 ns, all ones at 2240 ns, then the word that
+* make trim prints for tests/cases/touchstone/die_unequal (codes 1, 6, 3, 5 of
+* states 0 to 3) at 3480 ns, 101011110001 with trim3[2] first. Data changes
+* while the clock is low; the clock rises 10 ns into each bit. Each window
+* lasts 1 us, because the tap nodes settle through their 100 kOhm bleeds with
+* a time constant near 40 ns. From 4725 ns twelve more clocks shift the word
+* back out at scan_out, with scan_in low.
 Vclk clk_src 0 PWL(0n 0 1010n 0 1010.1n {vdd} 1015n {vdd} 1015.1n 0 1030n 0 1030.1n {vdd}
 + 1035n {vdd} 1035.1n 0 1050n 0 1050.1n {vdd} 1055n {vdd} 1055.1n 0 1070n 0 1070.1n {vdd}
 + 1075n {vdd} 1075.1n 0 1090n 0 1090.1n {vdd} 1095n {vdd} 1095.1n 0 1110n 0 1110.1n {vdd}
@@ -36,9 +39,15 @@ Vclk clk_src 0 PWL(0n 0 1010n 0 1010.1n {vdd} 1015n {vdd} 1015.1n 0 1030n 0 1030
 + 3595n {vdd} 3595.1n 0 3610n 0 3610.1n {vdd} 3615n {vdd} 3615.1n 0 3630n 0 3630.1n {vdd}
 + 3635n {vdd} 3635.1n 0 3650n 0 3650.1n {vdd} 3655n {vdd} 3655.1n 0 3670n 0 3670.1n {vdd}
 + 3675n {vdd} 3675.1n 0 3690n 0 3690.1n {vdd} 3695n {vdd} 3695.1n 0 3710n 0 3710.1n {vdd}
-+ 3715n {vdd} 3715.1n 0)
++ 3715n {vdd} 3715.1n 0
++ 4740n 0 4740.1n {vdd} 4745n {vdd} 4745.1n 0 4760n 0 4760.1n {vdd} 4765n {vdd} 4765.1n 0
++ 4780n 0 4780.1n {vdd} 4785n {vdd} 4785.1n 0 4800n 0 4800.1n {vdd} 4805n {vdd} 4805.1n 0
++ 4820n 0 4820.1n {vdd} 4825n {vdd} 4825.1n 0 4840n 0 4840.1n {vdd} 4845n {vdd} 4845.1n 0
++ 4860n 0 4860.1n {vdd} 4865n {vdd} 4865.1n 0 4880n 0 4880.1n {vdd} 4885n {vdd} 4885.1n 0
++ 4900n 0 4900.1n {vdd} 4905n {vdd} 4905.1n 0 4920n 0 4920.1n {vdd} 4925n {vdd} 4925.1n 0
++ 4940n 0 4940.1n {vdd} 4945n {vdd} 4945.1n 0 4960n 0 4960.1n {vdd} 4965n {vdd} 4965.1n 0)
 Ven en_src 0 PWL(0n 0 995n 0 995.1n {vdd} 1240n {vdd} 1240.1n 0 2235n 0 2235.1n {vdd} 2480n {vdd}
-+ 2480.1n 0 3475n 0 3475.1n {vdd} 3720n {vdd} 3720.1n 0)
++ 2480.1n 0 3475n 0 3475.1n {vdd} 3720n {vdd} 3720.1n 0 4725n 0 4725.1n {vdd} 4970n {vdd} 4970.1n 0)
 Vdata data_src 0 PWL(0n 0 2240n 0 2240.1n {vdd} 3500n {vdd} 3500.1n 0 3520n 0 3520.1n {vdd}
 + 3540n {vdd} 3540.1n 0 3560n 0 3560.1n {vdd} 3640n {vdd} 3640.1n 0 3700n 0 3700.1n {vdd}
 + 3720n {vdd} 3720.1n 0)
@@ -59,7 +68,7 @@ Rload rf_out 0 50
 Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap
 
 .options method=gear reltol=1e-4
-.tran 0.1n 4720n 0 0.5n
+.tran 0.1n 4980n 0 0.5n
 
 * mean supply current over the last 100 ns of each window, ending before the
 * next scan enable edge
@@ -69,16 +78,31 @@ Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 ci
 .meas tran current_word avg i(Vdd) from=4620n to=4720n
 .meas tran supply_current_ua param='-1e6 * min(min(current_reset, current_zeros), min(current_ones, current_word))'
 
-* every trim bit at the banks after the last load
-.meas tran word_t0_0 find v(xdut.t0_0) at=4710n
-.meas tran word_t0_1 find v(xdut.t0_1) at=4710n
-.meas tran word_t0_2 find v(xdut.t0_2) at=4710n
-.meas tran word_t1_0 find v(xdut.t1_0) at=4710n
-.meas tran word_t1_1 find v(xdut.t1_1) at=4710n
-.meas tran word_t1_2 find v(xdut.t1_2) at=4710n
-.meas tran word_t2_0 find v(xdut.t2_0) at=4710n
-.meas tran word_t2_1 find v(xdut.t2_1) at=4710n
-.meas tran word_t2_2 find v(xdut.t2_2) at=4710n
-.meas tran word_t3_0 find v(xdut.t3_0) at=4710n
-.meas tran word_t3_1 find v(xdut.t3_1) at=4710n
-.meas tran word_t3_2 find v(xdut.t3_2) at=4710n
+* every bit at its bank's own inverters after the word load, as the
+* complement that drives the unit bleeds (b0_n, b1_n, b2_n)
+.meas tran bank0_b0_n find v(xdut.xrf.xbank0.b0_n) at=4710n
+.meas tran bank0_b1_n find v(xdut.xrf.xbank0.b1_n) at=4710n
+.meas tran bank0_b2_n find v(xdut.xrf.xbank0.b2_n) at=4710n
+.meas tran bank1_b0_n find v(xdut.xrf.xbank1.b0_n) at=4710n
+.meas tran bank1_b1_n find v(xdut.xrf.xbank1.b1_n) at=4710n
+.meas tran bank1_b2_n find v(xdut.xrf.xbank1.b2_n) at=4710n
+.meas tran bank2_b0_n find v(xdut.xrf.xbank2.b0_n) at=4710n
+.meas tran bank2_b1_n find v(xdut.xrf.xbank2.b1_n) at=4710n
+.meas tran bank2_b2_n find v(xdut.xrf.xbank2.b2_n) at=4710n
+.meas tran bank3_b0_n find v(xdut.xrf.xbank3.b0_n) at=4710n
+.meas tran bank3_b1_n find v(xdut.xrf.xbank3.b1_n) at=4710n
+.meas tran bank3_b2_n find v(xdut.xrf.xbank3.b2_n) at=4710n
+
+* the word shifted back out, sampled 1 ns before each rising clock edge
+.meas tran scan_out_01 find v(scan_out) at=4739n
+.meas tran scan_out_02 find v(scan_out) at=4759n
+.meas tran scan_out_03 find v(scan_out) at=4779n
+.meas tran scan_out_04 find v(scan_out) at=4799n
+.meas tran scan_out_05 find v(scan_out) at=4819n
+.meas tran scan_out_06 find v(scan_out) at=4839n
+.meas tran scan_out_07 find v(scan_out) at=4859n
+.meas tran scan_out_08 find v(scan_out) at=4879n
+.meas tran scan_out_09 find v(scan_out) at=4899n
+.meas tran scan_out_10 find v(scan_out) at=4919n
+.meas tran scan_out_11 find v(scan_out) at=4939n
+.meas tran scan_out_12 find v(scan_out) at=4959n

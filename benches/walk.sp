@@ -2,24 +2,28 @@
 
 .include ../build/xschem/sp4t.spice
 .include ../build/xschem/trim_bank.spice
+.include ../build/xschem/trim_bank_fine.spice
 .include ../build/xschem/gate_driver.spice
 .include ../circuits/cistap.spice
 
 .param vdd=1.2
 .param edge=100p
 .param dwell=12n
-.param start=3n
+.param start=5n
+.param maxstep=1.2p
 
 * supply up first, reset held low until it is
 Vdd vdd 0 PWL(0 0 1n {vdd})
 Vrst rst_src 0 PWL(0 0 2n 0 {2n + edge} {vdd})
 
-* phase word 0 1 2 3 0, about 12 ns a state
-Vph0 ph0_src 0 PWL(0 0 {start + dwell} 0 {start + dwell + edge} {vdd} {start + 2 * dwell} {vdd}
-+ {start + 2 * dwell + edge} 0 {start + 3 * dwell} 0 {start + 3 * dwell + edge} {vdd}
-+ {start + 4 * dwell} {vdd} {start + 4 * dwell + edge} 0)
-Vph1 ph1_src 0 PWL(0 0 {start + 2 * dwell} 0 {start + 2 * dwell + edge} {vdd}
-+ {start + 4 * dwell} {vdd} {start + 4 * dwell + edge} 0)
+* phase word 0 from reset, then dwells of 1 2 3 0
+* State 0 is held only 3 ns past reset, since its reference phase is read at
+* the end of the last dwell.
+Vph0 ph0_src 0 PWL(0 0 {start} 0 {start + edge} {vdd} {start + dwell} {vdd}
++ {start + dwell + edge} 0 {start + 2 * dwell} 0 {start + 2 * dwell + edge} {vdd}
++ {start + 3 * dwell} {vdd} {start + 3 * dwell + edge} 0)
+Vph1 ph1_src 0 PWL(0 0 {start + dwell} 0 {start + dwell + edge} {vdd}
++ {start + 3 * dwell} {vdd} {start + 3 * dwell + edge} 0)
 Vlow low_src 0 0
 
 * digital inputs through the kit's buffers, as the neighbouring logic drives them
@@ -39,34 +43,35 @@ Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 ci
 Xbout scan_load scan_out vdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-3
-* 1.2 ps is 30 steps a carrier period; the step is held there, not by reltol
-.tran 1p {start + 5 * dwell} 0 1.2p
+* 1.2 ps is 30 steps a carrier period; the step is held there, not by reltol.
+* A 2.4 ps step moved state 2 by 0.6 deg and one settle time by 0.26 ns at tt.
+.tran 1p {start + 4 * dwell} 0 {maxstep}
 
 * trim bits read back after reset and at the end
 .meas tran reset_t0_0 find v(xdut.t0_0) at={start - 0.1n}
-.meas tran final_t0_0 find v(xdut.t0_0) at={start + 5 * dwell - 0.1n}
+.meas tran final_t0_0 find v(xdut.t0_0) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t0_1 find v(xdut.t0_1) at={start - 0.1n}
-.meas tran final_t0_1 find v(xdut.t0_1) at={start + 5 * dwell - 0.1n}
+.meas tran final_t0_1 find v(xdut.t0_1) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t0_2 find v(xdut.t0_2) at={start - 0.1n}
-.meas tran final_t0_2 find v(xdut.t0_2) at={start + 5 * dwell - 0.1n}
+.meas tran final_t0_2 find v(xdut.t0_2) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t1_0 find v(xdut.t1_0) at={start - 0.1n}
-.meas tran final_t1_0 find v(xdut.t1_0) at={start + 5 * dwell - 0.1n}
+.meas tran final_t1_0 find v(xdut.t1_0) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t1_1 find v(xdut.t1_1) at={start - 0.1n}
-.meas tran final_t1_1 find v(xdut.t1_1) at={start + 5 * dwell - 0.1n}
+.meas tran final_t1_1 find v(xdut.t1_1) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t1_2 find v(xdut.t1_2) at={start - 0.1n}
-.meas tran final_t1_2 find v(xdut.t1_2) at={start + 5 * dwell - 0.1n}
+.meas tran final_t1_2 find v(xdut.t1_2) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t2_0 find v(xdut.t2_0) at={start - 0.1n}
-.meas tran final_t2_0 find v(xdut.t2_0) at={start + 5 * dwell - 0.1n}
+.meas tran final_t2_0 find v(xdut.t2_0) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t2_1 find v(xdut.t2_1) at={start - 0.1n}
-.meas tran final_t2_1 find v(xdut.t2_1) at={start + 5 * dwell - 0.1n}
+.meas tran final_t2_1 find v(xdut.t2_1) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t2_2 find v(xdut.t2_2) at={start - 0.1n}
-.meas tran final_t2_2 find v(xdut.t2_2) at={start + 5 * dwell - 0.1n}
+.meas tran final_t2_2 find v(xdut.t2_2) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t3_0 find v(xdut.t3_0) at={start - 0.1n}
-.meas tran final_t3_0 find v(xdut.t3_0) at={start + 5 * dwell - 0.1n}
+.meas tran final_t3_0 find v(xdut.t3_0) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t3_1 find v(xdut.t3_1) at={start - 0.1n}
-.meas tran final_t3_1 find v(xdut.t3_1) at={start + 5 * dwell - 0.1n}
+.meas tran final_t3_1 find v(xdut.t3_1) at={start + 4 * dwell - 0.1n}
 .meas tran reset_t3_2 find v(xdut.t3_2) at={start - 0.1n}
-.meas tran final_t3_2 find v(xdut.t3_2) at={start + 5 * dwell - 0.1n}
+.meas tran final_t3_2 find v(xdut.t3_2) at={start + 4 * dwell - 0.1n}
 
 .control
 save v(rf_out) v(phase0) v(phase1) v(xdut.t0_0) v(xdut.t0_1) v(xdut.t0_2) v(xdut.t1_0) v(xdut.t1_1)

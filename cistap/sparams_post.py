@@ -50,6 +50,11 @@ def evaluate(frequency, s):
     }
 
 
+def print_figures(frequency, s):
+    for name, value in evaluate(frequency, s).items():
+        print(f"{name} = {value:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the four states from the sparams bench")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -60,8 +65,7 @@ def main(argv=None):
     except touchstone.TouchstoneError as error:
         print(f"sparams: {error}", file=sys.stderr)
         return 2
-    for name, value in evaluate(frequency, s).items():
-        print(f"{name} = {value:.4f}")
+    print_figures(frequency, s)
     return 0
 
 

@@ -66,22 +66,26 @@ def evaluate(time, output, word_bits, vdd):
     if len(moments) != 4:
         raise ValueError(f"{len(moments)} phase-word edges found, 4 expected")
     centres, degrees, amplitude = demod.phase(time, output, CARRIER_HZ)
-    ends = [*moments, time[-1]]
+
+    # read the final phase of each dwell: states 1, 2, 3, then 0 again
+    ends = [*moments[1:], time[-1]]
     finals, levels = [], []
     for end in ends:
         window = (centres > end - FINAL_WINDOW) & (centres <= end)
         if not np.any(window):
-            raise ValueError("a state is too short to read its final phase")
+            raise ValueError("a dwell is too short to read its final phase")
         finals.append(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(degrees[window]))))))
         levels.append(float(np.mean(amplitude[window])))
-    errors = [wrap(finals[state] - finals[0] - STEP_DEG * state) for state in range(4)]
-    errors.append(wrap(finals[4] - finals[0]))
-    settles = [demod.settle_time(centres, degrees, moments[index], ends[index + 1], finals[index + 1], TOLERANCE_DEG)
+
+    # take state 0's reference from its last dwell, since the opening after reset is short
+    reference = finals[3]
+    errors = [wrap(finals[state - 1] - reference - STEP_DEG * state) for state in range(1, 4)]
+    settles = [demod.settle_time(centres, degrees, moments[index], ends[index], finals[index], TOLERANCE_DEG)
                for index in range(4)]
+
     found = {"phase_error_deg": float(np.max(np.abs(errors))), "settle_ns": float(max(settles) * 1e9)}
     for state in range(1, 4):
-        found[f"error_state{state}_deg"] = float(errors[state])
-    found["error_return_deg"] = float(errors[4])
+        found[f"error_state{state}_deg"] = float(errors[state - 1])
     for index, value in enumerate(settles):
         found[f"settle_edge{index + 1}_ns"] = float(value * 1e9)
     found["output_amplitude_min_v"] = min(levels)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from cistap import idle_post, sparams_post
+from cistap.trim import scan_word
 
 GRID = np.arange(10e9, 60.01e9, 0.25e9)
 
@@ -50,18 +51,58 @@ def test_sparams_missing_state_fails(tmp_path, capsys):
     assert "sp_c7_s3.s2p" in capsys.readouterr().err
 
 
-def test_idle_word_bits(tmp_path, capsys):
+def idle_log(folder, banks=idle_post.LOADED_CODES, word=None):
+    """run.log of the idle bench with the banks at these codes and this word at scan_out."""
+    word = word or scan_word(idle_post.LOADED_CODES)
+    lines = [f"bank{s}_b{b}_n = {0.0 if (banks[s] >> b) & 1 else 1.2:.4e}" for s in range(4) for b in range(3)]
+    lines += [f"scan_out_{i:02d} = {1.2 if bit == '1' else 0.0:.4e}" for i, bit in enumerate(word, 1)]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def idle_figures(folder, capsys):
+    assert idle_post.main([str(folder), "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def test_idle_word_as_loaded(tmp_path, capsys, say):
+    say("every bit as loaded, at the banks and at scan_out")
+    idle_log(tmp_path)
+    assert idle_figures(tmp_path, capsys) == {"bank_bit_errors": 0, "scan_out_bit_errors": 0, "word_bit_errors": 0}
+
+
+def test_idle_counts_wrong_bank_bit(tmp_path, capsys, say):
+    codes = list(idle_post.LOADED_CODES)
+    codes[2] ^= 0b010
+    say(f"bank 2 reads code {codes[2]}, one bit off")
+    idle_log(tmp_path, banks=codes)
+    found = idle_figures(tmp_path, capsys)
+    assert found["bank_bit_errors"] == 1 and found["scan_out_bit_errors"] == 0 and found["word_bit_errors"] == 1
+
+
+def test_idle_counts_wrong_scan_out_bit(tmp_path, capsys, say):
+    word = scan_word(idle_post.LOADED_CODES)
+    wrong = word[:11] + ("0" if word[11] == "1" else "1")
+    say(f"the last bit shifted out is wrong: {wrong}")
+    idle_log(tmp_path, word=wrong)
+    found = idle_figures(tmp_path, capsys)
+    assert found["bank_bit_errors"] == 0 and found["scan_out_bit_errors"] == 1 and found["word_bit_errors"] == 1
+
+
+def test_idle_counts_swapped_buses(tmp_path, capsys, say):
     codes = idle_post.LOADED_CODES
-    lines = [f"word_t{s}_{b} = {1.2 if (codes[s] >> b) & 1 else 0.0:.4e}" for s in range(4) for b in range(3)]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    print("every bit as loaded")
-    assert idle_post.main([str(tmp_path), "--vdd", "1.2"]) == 0
-    assert "word_bit_errors = 0" in capsys.readouterr().out
-    print("state 0 and state 3 swapped, as a reversed scan order would give")
-    swapped = (codes[3], codes[1], codes[2], codes[0])
-    lines = [f"word_t{s}_{b} = {1.2 if (swapped[s] >> b) & 1 else 0.0:.4e}" for s in range(4) for b in range(3)]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    assert idle_post.main([str(tmp_path), "--vdd", "1.2"]) == 0
-    assert "word_bit_errors = 2" in capsys.readouterr().out
-    (tmp_path / "run.log").write_text("word_t0_0 = 1.2\n")
+    swapped = (codes[0], codes[2], codes[1], codes[3])
+    say(f"trim1 and trim2 swapped in the wiring: banks read {swapped}")
+    idle_log(tmp_path, banks=swapped)
+    expected = 2 * bin(codes[1] ^ codes[2]).count("1")
+    assert idle_figures(tmp_path, capsys)["word_bit_errors"] == expected
+
+
+@pytest.mark.parametrize("missing", ["bank3_b2_n", "scan_out_07"])
+def test_idle_missing_value_fails(tmp_path, capsys, say, missing):
+    say(f"{missing} is not in the log")
+    idle_log(tmp_path)
+    text = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith(missing)))
     assert idle_post.main([str(tmp_path), "--vdd", "1.2"]) == 2
+    assert missing in capsys.readouterr().err

@@ -48,17 +48,32 @@ def walk_record(phases, edge_times, end, vdd=1.2, tau=0.5e-9):
     return time, carrier(time, phase), bits
 
 
+EDGES = [3e-9, 15e-9, 27e-9, 39e-9]
+END = 51e-9
+
+
 @pytest.mark.parametrize("planted", [(0.0, 3.0, -6.0, 1.5), (0.0, -1.5, 6.0, -3.0)])
-def test_walk_figures(planted):
-    print(f"walk with planted state errors {planted}")
+@pytest.mark.parametrize("opening", [0.0, 25.0])
+def test_walk_figures(planted, opening):
+    print(f"walk with planted state errors {planted}, state 0 opening {opening} degrees off its last dwell")
     base = 20.0
-    phases = [base + 45 * state + planted[state] for state in range(4)] + [base]
-    time, output, bits = walk_record(phases, [10e-9, 20e-9, 30e-9, 40e-9], 50e-9)
+    phases = [base + opening] + [base + 45 * state + planted[state] for state in range(1, 4)] + [base]
+    time, output, bits = walk_record(phases, EDGES, END)
     found = walk_post.evaluate(time, output, bits, 1.2)
     assert found["phase_error_deg"] == pytest.approx(6.0, abs=0.3)
     assert found["error_state2_deg"] == pytest.approx(planted[2], abs=0.3)
-    # largest step is 135 degrees back to state 0: 0.5 ns * ln(135 / 2)
+    assert found["error_state3_deg"] == pytest.approx(planted[3], abs=0.3)
+    # largest step is about 135 degrees back to state 0: 0.5 ns * ln(135 / 2)
     assert found["settle_ns"] == pytest.approx(0.5 * np.log(135 / 2), abs=0.15)
+
+
+def test_walk_reference_is_last_dwell():
+    print("state 0's last dwell 4 degrees off: every state error moves by -4 degrees")
+    phases = [0.0, 45.0, 90.0, 135.0, 4.0]
+    time, output, bits = walk_record(phases, EDGES, END)
+    found = walk_post.evaluate(time, output, bits, 1.2)
+    for state in (1, 2, 3):
+        assert found[f"error_state{state}_deg"] == pytest.approx(-4.0, abs=0.3)
 
 
 def test_walk_needs_four_edges():

@@ -1,20 +1,30 @@
-"""Touchstone cases for the trim input checks"""
+"""Touchstone cases of the trim command"""
 
 # Writes the die_*.s2p files beside it. Run from anywhere: python3 make_cases.py
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[2]))
+
+from cistap import design, trim  # noqa: E402
+
 TAU = 20e-12
 LOSS = 0.35
 # planted per-state errors against the ideal 45 degree steps, degrees
 PLANTED = (0.0, 3.0, -4.0, 6.0)
+# Codes that undo the unequal die's offsets exactly on the committed trim
+# table. Rerun this script after make trim-table, since the idle bench loads
+# the word of these codes and a test holds the solver to it.
+UNEQUAL_CODES = (1, 6, 3, 5)
 
 
-def record_lines(frequency, state):
-    s21 = LOSS * np.exp(-1j * (2 * np.pi * frequency * TAU + np.radians(90 - 45 * state - PLANTED[state])))
+def record_lines(frequency, state, planted=None):
+    planted = PLANTED[state] if planted is None else planted
+    s21 = LOSS * np.exp(-1j * (2 * np.pi * frequency * TAU + np.radians(90 - 45 * state - planted)))
     s11 = 0.1 * np.exp(1j * 0.3 * state)
     return [f"{f:.6e} " + " ".join(f"{v.real:.6e} {v.imag:.6e}" for v in (s11, s21, s21, s11))
             for f, s21, s11 in zip(frequency, s21, np.broadcast_to(s11, frequency.shape))]
@@ -25,8 +35,20 @@ def write(name, lines):
     (HERE / name).write_text("\n".join(header + lines) + "\n")
 
 
+def unequal_offsets(frequency, state, table):
+    """Offset of one state, a straight line through minus the table's phase change at its code."""
+    low, high = -table[state, UNEQUAL_CODES[state], :]
+    share = (frequency - design.F_TRIM[0]) / (design.F_TRIM[1] - design.F_TRIM[0])
+    return low + share * (high - low)
+
+
 def main():
     frequency = np.arange(27e9, 40.01e9, 0.5e9)
+
+    # write the unequal die, whose states solve to four different codes
+    table = trim.read_table()
+    for state in range(4):
+        write(f"die_unequal_s{state}.s2p", record_lines(frequency, state, unequal_offsets(frequency, state, table)))
     for state in range(4):
         good = record_lines(frequency, state)
         write(f"die_good_s{state}.s2p", good)

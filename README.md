@@ -110,17 +110,34 @@ Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest. The sign-off
 command `signoff` is a tool this project needs: only a run whose last line says
 SIGNOFF PASS is signed off.
 
-Run the main job, the S-parameters of all four states at one corner:
+Run the main job, the S-parameters of all four states at one corner and
+temperature:
 
-    make sparams CORNER=tt
+    make sparams CORNER=ss TEMP=-40
 
 Pass the tests:
 
     make test
 
-`CORNER` takes a corner of `signoff/corners.limits.toml` (tt, ss_hot, ss_cold,
-ff_hot, ff_cold), and `TEMP` moves its temperature, for example
-`make sparams CORNER=ss_hot TEMP=-40`.
+`CORNER` takes a process (tt, ss or ff) or a corner of
+`signoff/corners.limits.toml` (tt, ss_hot, ss_cold, ff_hot, ff_cold). A
+process runs with the supply and passives of its hot corner, so ss means
+1.08 V with the wcs passives of ss_hot. `TEMP` sets the temperature from -40
+to 85 C and defaults to the corner's own. Only a `TEMP` given on the make
+command line is used, because shells often set `TEMP` in the environment. Any
+other value is refused with a list of what is allowed.
+
+The command simulates the sparams bench through `signoff sim` with the kit's
+models and whatever layout the sign-off configuration holds, without mismatch
+samples. It prints the same figures as the sign-off bench and keeps its
+results in `build/sparams/CORNER_TEMP/` (for example `build/sparams/ss_-40/`),
+which a run at another corner leaves in place.
+
+| file | contents |
+|---|---|
+| `sp_cC_sS.s2p` | S-parameters of state S at trim code C (0, 4 or 7), 10 to 60 GHz |
+| `sparams.png` | phase error, \|S21\|, S11 and S22 of the four states |
+| `run/` | the sign-off deck, log and run folder |
 
 `make blocks` runs the design-only block benches at tt (the four networks
 alone, the gate driver, the trim bank per code and the logic's scan and
@@ -143,6 +160,11 @@ frequency, and exits with "out of trim range" when a residual exceeds 7 deg.
 Shift the scan word in with `scan_en` high, first bit first: the first bit
 lands in trim3[2] and the twelfth in trim0[0]. `make trim-table` remakes the
 sensitivity table `cistap/trim_table.csv` at the typical corner.
+
+A simulated die can be trimmed from a `make sparams` run. Give the code-4 set
+of its folder, and the command reads `sp_c4_s0.s2p` to `sp_c4_s3.s2p`:
+
+    make trim DUT=build/sparams/ss_-40/sp_c4.s2p
 
 ## Generated files
 
