@@ -117,3 +117,56 @@ Walk bench too slow for CI
   networks a 2 ps limit moved state 3 by 0.33 deg and a 3 ps limit by 1 deg,
   so the limit stays at 1.2 ps. The design-only scan deck had the same
   missing ``quit``.
+
+SP4T resistor pads against DRC
+  The kit's rhigh generator puts small Metal2 pads on each resistor end, and
+  next to the port's via stack they broke M2.d and V1.b. The resistors are
+  drawn with ``vias 0`` and get a Metal1 pad on each control end, which M1.d
+  then needs.
+
+SP4T gate joint over the end finger
+  The Metal1 joint from the gate bar to its resistor passed 0.09 um over the
+  end finger's strap (M1.b). The joint is narrower than the bar and starts
+  0.18 um clear of the strap.
+
+Hub coupled to the throws across the series devices
+  In the first extraction the source and drain straps of each series device
+  ran side by side over the whole device and coupled 15 fF from the hub to
+  each throw. Via1 now covers only the end of each finger that its net leaves
+  by, the hub leaves downward and the throw upward on Metal3, and the
+  coupling fell to 5.6 fF an arm with the 30 um device.
+
+SP4T match on the extracted cell
+  The drawn hub holds 90 fF with every path off, where the schematic's
+  estimate was 47 fF, and the SP4T's return loss with the old coils fell to
+  -8.4 dB. Retuning L0, L1 and LT alone reached -11.3 dB, and -12.0 dB with
+  C1 free as well. The series devices went from 35 to 30 um (12 fingers of
+  2.5 um) and C1 from 6.55 to 7.7 um square, and the retune (L0 150 pH, L1
+  316 pH, LT 163 pH) then reached -14.46 dB at ss_hot on the extracted cell.
+  A 15 um shunt device gained only 0.2 dB and took the isolation at ss_hot
+  to 19.1 dB, under its 20 dB budget, so the shunt stays at 20 um.
+
+C1 against the hub landing
+  The larger C1 broke TopMetal1 spacing and MIM.e against the hub and the
+  port landing. C1 moved to the north-east corner and the landing's
+  TopMetal1 was trimmed.
+
+Stale Magic cells
+  On a second run Magic's ``load`` reused the ``.mag`` files of the first, so
+  a changed device size did not reach the GDS. Each layout script deletes its
+  own saved cells before drawing.
+
+Bank layouts named before they were built
+  Once the banks had layout keys in the sign-off configuration, the sparams
+  command stopped on a missing bank GDS, because ``make all`` built no
+  layout. ``make all`` now includes ``make layout``.
+
+Walk step of 2.4 ps
+  A 2.4 ps step limit halved the walk's CPU time at tt but moved state 2 by
+  0.62 deg, two settle times by 0.26 and 0.22 ns and the output amplitude by
+  12 %, past the 0.5 deg and 0.2 ns allowed. The step stays at 1.2 ps.
+
+Unequal die after a new trim table
+  With the fine banks in the trim table, the die written for codes 1, 6, 3, 5
+  solved to 2, 7, 4, 7. The die files are written from the committed table by
+  their generator, and a test holds the solved word to the idle bench's.

@@ -109,3 +109,75 @@ and the test or run that covers it.
      - ``rms_gain_error_db`` is the worst at each frequency over all 81 choices
        of codes 0, 4 and 7 across the four states.
      - sparams row ``rms_gain_error``; ``tests/test_figures.py``
+   * - R10
+     - One bank cell serves taps whose phase per fF differs about four to one,
+       so apn_m45 at codes 0 and 7 sets the worst S11 and S22 (-9.10 and
+       -9.15 dB at ss_hot) and the largest step.
+     - serious
+     - A second, smaller bank (``trim_bank_fine``) on the Cb1 taps, sized on
+       the extracted SP4T, with the -10 dB budget as project rows.
+     - sparams rows ``s11_budget`` and ``s22_budget`` at codes 0, 4 and 7 on
+       the extracted core; each bank size's own row in its kind-analog
+       configuration
+   * - R11
+     - Drawing the SP4T adds hub and throw capacitance (about 17 fF a dB on
+       S22) and strap coupling across the off series devices, so a budget
+       restored on the schematic would be undone.
+     - serious
+     - The SP4T is drawn and extracted first and L0, L1 and LT are retuned on
+       it, then the banks are sized and the budget and crossings are judged on
+       the extracted netlists.
+     - ``signoff/sp4t.toml`` row ``sp4t_return_loss`` with its ``wiring_fF``;
+       sparams ``s11``, ``s22`` on the extracted core
+   * - R12
+     - Power handling is never checked, and the off series devices sit at
+       Vgs = 0 on 0 V RF nodes.
+     - minor
+     - ``make compression``, a 28 GHz power sweep at tt and ss_hot, recorded
+       in the datasheet.
+     - not built yet (``signoff/pending`` row ``make_compression``)
+   * - R13
+     - Nothing follows the chain from the solver's scan word through the
+       register and trim buses to the bank bits, so two swapped buses pass
+       every row.
+     - serious
+     - idle loads the word that ``make trim`` prints for a die of unequal
+       codes, reads every bit inside each bank instance and shifts the word
+       back out at scan_out.
+     - row ``scan_word_order``; planted fault
+       ``tests/faults/trim_buses_swapped.patch``; ``tests/test_trim_chain.py``
+   * - R14
+     - The kit's global statistics exist only at typical, so a global draw at
+       an outer corner counts the spread twice.
+     - serious
+     - Global draws at tt only; outer corners draw local mismatch and the coil
+       tolerance.
+     - not built yet (yield bench, ``signoff/pending`` row ``make_yield``)
+   * - R15
+     - A bank modelled without its tap wire moves 37 to 58 % less per code at
+       39 GHz than on the transistors, while agreement is held at code 4 only.
+     - serious
+     - The bank's block run includes its tap wire, and agreement is the worst
+       over codes 0, 4 and 7.
+     - not built yet (row ``model_agreement`` pending)
+   * - R16
+     - The walk, the extracted SP4T and the other benches put CI past its
+       30-minute aim and near its limit on two cores.
+     - serious against the aim
+     - walk opens with state 0 from reset and takes four dwells, a larger
+       step is compared once at tt, and CI is timed on two cores.
+     - README results section (two-core time and the step comparison)
+   * - R17
+     - ``make sparams CORNER=ss TEMP=-40`` was refused, and its files landed in
+       a folder that the next run emptied.
+     - serious
+     - CORNER takes tt, ss, ff or a named corner, TEMP is bounded to -40 to
+       85 C and taken only from the command line, files go to
+       ``build/sparams/CORNER_TEMP/`` with one PNG.
+     - ``tests/test_sparams_command.py``; the command as typed in CI's log
+   * - R18
+     - The coil's fixed series resistance lets Q rise to 22 at 43.5 GHz, so the
+       top-of-band loss is optimistic.
+     - minor
+     - A crossing with every coil at Q = 15 held at 43.5 GHz.
+     - ``doc/crossings.rst``
