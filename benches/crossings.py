@@ -100,7 +100,7 @@ def main(argv=None):
         config = tree / "build" / f"crossing_{bench}.toml"
         config.write_text(f'include = ["{CONFIGS.get(bench, MAIN_CONFIG)}", "{CORNERS}"]\n')
         command = ["signoff", "sim", str(config.relative_to(tree)), bench, "--corner", corner,
-                   "-j", "1", "--out", f"build/crossing_{bench}"]
+                   "--samples", "0", "-j", "1", "--out", f"build/crossing_{bench}"]
         print("running " + " ".join(command))
         result = subprocess.run(command, cwd=tree, capture_output=True, text=True)
         (folder / f"{bench}.log").write_text(result.stdout + result.stderr)

@@ -1,0 +1,202 @@
+Crossings
+=========
+
+The five sign-off corners tie the passives to the transistors (slow with wcs,
+fast with bcs) and the supply to the process. The specification's ranges also
+allow the crossings below, so each block's shortest bench was run once at each
+of them, outside CI, on the extracted SP4T and banks. You can repeat a run
+with the command given for it; ``benches/crossings.py`` copies the project to
+``build/crossings/CASE/tree``, applies the case, builds the copy and runs
+``signoff sim`` there with the corners of ``benches/crossings.toml`` added to
+the configuration, without mismatch samples. Every figure here comes from
+those runs, on the tree of commit 8527dd0, with the SP4T and both banks
+extracted from their layout and the gate drivers and logic as schematic.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Case
+     - Conditions
+     - Command
+   * - ss_fastpass_hot
+     - slow transistors, fast passives (res, cap bcs), 85 C, 1.08 V
+     - ``python3 benches/crossings.py ss_fastpass_hot sp4t trim_bank
+       trim_bank_fine sparams trim walk``
+   * - ff_slowpass_cold
+     - fast transistors, slow passives (res, cap wcs), -40 C, 1.32 V
+     - ``python3 benches/crossings.py ff_slowpass_cold sp4t trim_bank
+       trim_bank_fine sparams trim walk``
+   * - ff_hot_low
+     - fast transistors and passives, 85 C, 1.08 V
+     - ``python3 benches/crossings.py ff_hot_low sp4t trim_bank
+       trim_bank_fine sparams trim walk``
+   * - coil_q_top_ss_hot
+     - every coil at Q = 15 held at 43.5 GHz (about 10 at 30 GHz), ss_hot
+     - ``python3 benches/crossings.py coil_q_top_ss_hot sp4t sparams trim``
+   * - coil_q_top_tt
+     - the same coils at tt
+     - ``python3 benches/crossings.py coil_q_top_tt sparams``
+   * - coil_spread_p45, coil_spread_0, coil_spread_m45
+     - +3 % on every coil of apn_p45, apn_0 or apn_m45 and -3 % on every coil
+       of the reference network apn_p90, tt
+     - ``python3 benches/crossings.py coil_spread_p45 sparams trim`` (and
+       ``_0``, ``_m45``)
+
+Figures
+-------
+
+Phase error is before trim over 24.25 to 43.5 GHz. Loss, S11 and S22 are the
+worst over codes 0, 4 and 7. The trimmed error is the trim bench's RMS error
+over both trim bands at the codes its solver chose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 7 7 7 7 7 7 8 7 7 8 8
+
+   * - Case
+     - SP4T S11 dB
+     - SP4T S22 dB
+     - SP4T loss dB
+     - phase error deg
+     - loss dB
+     - loss 28 GHz dB
+     - S11 / S22 dB
+     - gain error dB
+     - trimmed deg
+     - walk error deg
+     - settle ns
+   * - ss_fastpass_hot
+     - -12.17
+     - -13.01
+     - 3.37
+     - 5.51
+     - 9.69
+     - 7.97
+     - -9.89 / -9.35
+     - 0.43
+     - 2.67
+     - 1.93
+     - 1.06
+   * - ff_slowpass_cold
+     - -16.91
+     - -16.90
+     - 2.41
+     - 2.48
+     - 7.73
+     - 6.49
+     - -12.51 / -12.92
+     - 0.33
+     - 1.42
+     - 1.00
+     - 1.08
+   * - ff_hot_low
+     - -14.12
+     - -13.31
+     - 3.07
+     - 4.83
+     - 8.99
+     - 7.49
+     - -11.13 / -10.84
+     - 0.42
+     - 2.21
+     - 1.44
+     - 0.79
+   * - coil_q_top_ss_hot
+     - -15.09
+     - -14.34
+     - 3.78
+     - 5.22
+     - 11.56
+     - 9.65
+     - -11.80 / -11.88
+     - 0.52
+     - 1.70
+     - not run
+     - not run
+   * - coil_q_top_tt
+     - not run
+     - not run
+     - not run
+     - 2.99
+     - 9.76
+     - 8.16
+     - -13.90 / -13.58
+     - 0.43
+     - not run
+     - not run
+     - not run
+   * - coil_spread_p45
+     - not run
+     - not run
+     - not run
+     - 8.50
+     - 8.25
+     - 6.92
+     - -12.80 / -12.44
+     - 0.37
+     - 2.04
+     - not run
+     - not run
+   * - coil_spread_0
+     - not run
+     - not run
+     - not run
+     - 7.31
+     - 8.23
+     - 6.93
+     - -12.80 / -12.44
+     - 0.36
+     - 1.57
+     - not run
+     - not run
+   * - coil_spread_m45
+     - not run
+     - not run
+     - not run
+     - 9.44
+     - 8.24
+     - 6.92
+     - -12.78 / -12.53
+     - 0.34
+     - 1.52
+     - not run
+     - not run
+
+Both bank sizes kept their code-step non-linearity at 0.02 to 0.04 LSB at the
+three corner crossings (limit 0.5 LSB). Their static current per bank at
+code 0 was 14 nA and 8.6 nA at ss_fastpass_hot, 2.9 nA and 1.8 nA at
+ff_slowpass_cold, and 645 nA and 395 nA at ff_hot_low, where the fast
+transistors leak at 85 C. The static-current row is stated at tt and 27 C
+only, so the last figure is no miss, but four banks at code 0 draw about
+2 uA there. Trim reach stayed between 4.2 and 5.2 deg, as at the corners, and
+the largest trim step at 2.4 deg.
+
+What the crossings found
+------------------------
+
+Every row of the specification holds at every crossing. The misses are
+against the project's own budgets:
+
+- At ss_fastpass_hot the whole path's S11 and S22 are -9.89 and -9.35 dB
+  against the -10 dB budget (the specification's -8 dB is met), and the SP4T
+  alone reaches -12.17 dB against its -14 dB. The slow transistors' on
+  resistance with the smaller fast-corner C1 and wiring capacitance pulls the
+  hub match low. This case stands in ``signoff/pending`` as
+  ``crossing_ss_fastpass_hot``.
+- At ff_hot_low the SP4T alone reaches -13.31 dB at the on throw against its
+  -14 dB, while the whole path holds the budget (-10.84 dB). It stands in
+  ``signoff/pending`` as ``crossing_ff_hot_low``.
+- With every coil at Q = 15 held at 43.5 GHz, the loss at ss_hot rises from
+  9.9 to 11.56 dB (limit 12 dB) and the 28 GHz loss to 9.65 dB, over the
+  9 dB stretch row, which gates nothing.
+- A 3 % coil spread between one network and the reference moves the phase
+  error before trim to at most 9.44 deg, and trim takes it back to at most
+  2.04 deg RMS.
+
+The idle bench was not run at the crossings, and neither were the block
+benches of the networks and gate drivers, which no sign-off configuration
+holds.

@@ -5,9 +5,12 @@ for 24.25 to 43.5 GHz, with production trim. It supplies the two fine bits of
 the phase control in the element channel of a 5G phased-array transceiver.
 Four linear-phase 4th-order all-pass networks sit in parallel between two SP4T
 switches, so the signal passes two switches and one network in every state.
-Each network carries a 3-bit capacitor bank for trim, and control logic on the
-1.08 to 1.32 V supply decodes the phase word and holds the trim codes. The RF
-path is passive and draws no static current.
+Each network carries a 3-bit capacitor bank for trim, a full-size bank on the
++90 and +45 networks and a finer one on the 0 and -45 networks, and control
+logic on the 1.08 to 1.32 V supply decodes the phase word and holds the trim
+codes. The RF path is passive and draws no static current. The two SP4Ts (one
+drawn cell) and the banks form the drawn core, and every bench simulates them
+as extracted from their layout.
 
 ```
              vdd, vss, rst_n, scan_clk, scan_en, scan_in -> scan_out
@@ -19,10 +22,10 @@ path is passive and draws no static current.
                         | on[3:0] off[3:0]       |
            +------------+------------------+     |
            v                               v     v
- rf_in ---- sp4t_in ==line== apn_p90 (+trim_bank) ==line== sp4t_out ---- rf_out
-                    ==line== apn_p45 (+trim_bank) ==line==
-                    ==line== apn_0   (+trim_bank) ==line==
-                    ==line== apn_m45 (+trim_bank) ==line==
+ rf_in ---- sp4t_in ==line== apn_p90 (+trim_bank)      ==line== sp4t_out ---- rf_out
+                    ==line== apn_p45 (+trim_bank)      ==line==
+                    ==line== apn_0   (+trim_bank_fine) ==line==
+                    ==line== apn_m45 (+trim_bank_fine) ==line==
 ```
 
 | phase[1:0] | network | relative phase |
@@ -98,10 +101,38 @@ of the element values with Q = 15 coils is at most 2.2 deg over 24.25 to
 | apn_m45 | (Type I) | 0.264 | Cb1 |
 
 The tap capacitor of each network sits at the bank's end of its tap wire and
-absorbs the bank at reset code 4 (160.9 fF), except apn_m45's, which absorbs
-it 20 fF lower to keep its match at code 0. These figures come from the
-model of the element values in `cistap/networks.py`, as `make synth` prints
-them.
+absorbs its own bank at reset code 4, as extracted from the layout at tt:
+179.3 fF for `trim_bank` on apn_p90 and apn_p45, and 96.5 fF for
+`trim_bank_fine` on apn_0 and apn_m45, where apn_m45 absorbs 7 fF (about one
+fine code) less to keep its match at code 0. The fine bank is on the Cb1
+taps because apn_m45 moves about four times as far per fF as the Cb2
+networks, so the full-size bank there set the worst S11 and S22. These
+figures come from the model of the element values in `cistap/networks.py`,
+as `make synth` prints them, and from `benches/trim_bank.sp` and
+`benches/trim_bank_fine.sp` on the extracted banks.
+
+## Layout
+
+The drawn core is the SP4T, placed at input and output, and the two bank
+sizes. `make layout` runs one Magic Tcl script per cell under `layout/` on the
+kit's own device generators and writes `build/layout/CELL.gds`, which
+`layout/finish_gds.py` completes with the resistor layers that Magic leaves
+out. `make pex` writes the extracted netlists (capacitance only) to
+`build/extracted/`, and `make views` draws `doc/layout_CELL.png`. The coils,
+lines and networks stay lumped models outside the core, because the kit has
+no inductor model.
+
+| cell | script | drawn as | own configuration |
+|---|---|---|---|
+| `sp4t` | `layout/sp4t.tcl` | one arm (30 um series and 20 um shunt device in 2.5 um fingers, gate resistors beside them) placed four times around a TopMetal1 and TopMetal2 hub, C1, the port bleed and a substrate ring | `signoff/sp4t.toml`, return loss at the port and the on throw |
+| `trim_bank` | `layout/trim_bank.tcl` | 4.5 um cap_cmim units with 10-finger switches in a row, 4 2 4 1 4 2 4 between two dummies, bias resistors beside the switches | `signoff/trim_bank.toml`, code-step non-linearity |
+| `trim_bank_fine` | the same script | 3.2 um units with 6-finger switches | `signoff/trim_bank_fine.toml`, the same row |
+
+The match coils L0, L1 and LT outside the SP4T are tuned on the extracted
+cell, whose hub holds about 90 fF with every path off. The drawn SP4T is
+1444 um2 with 100.6 fF of wiring (from `signoff run signoff/sp4t.toml`).
+
+![SP4T](doc/layout_sp4t.png)
 
 ## Set-up
 
