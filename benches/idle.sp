@@ -14,43 +14,44 @@ Vdrive vdrive 0 PWL(0 0 1n {vdd})
 Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
 Vphase ph_src 0 0
 
-* scan loads: all zeros at 1000 ns, all ones at 2240 ns, then the word that
+* scan loads: all zeros at 500 ns, all ones at 1240 ns, then the word that
 * make trim prints for tests/cases/touchstone/die_unequal (codes 1, 6, 3, 5 of
-* states 0 to 3) at 3480 ns, 101011110001 with trim3[2] first. Data changes
+* states 0 to 3) at 1980 ns, 101011110001 with trim3[2] first. Data changes
 * while the clock is low; the clock rises 10 ns into each bit. Each window
-* lasts 1 us, because the tap nodes settle through their 100 kOhm bleeds with
-* a time constant near 40 ns. From 4725 ns twelve more clocks shift the word
-* back out at scan_out, with scan_in low.
-Vclk clk_src 0 PWL(0n 0 1010n 0 1010.1n {vdd} 1015n {vdd} 1015.1n 0 1030n 0 1030.1n {vdd}
-+ 1035n {vdd} 1035.1n 0 1050n 0 1050.1n {vdd} 1055n {vdd} 1055.1n 0 1070n 0 1070.1n {vdd}
-+ 1075n {vdd} 1075.1n 0 1090n 0 1090.1n {vdd} 1095n {vdd} 1095.1n 0 1110n 0 1110.1n {vdd}
-+ 1115n {vdd} 1115.1n 0 1130n 0 1130.1n {vdd} 1135n {vdd} 1135.1n 0 1150n 0 1150.1n {vdd}
-+ 1155n {vdd} 1155.1n 0 1170n 0 1170.1n {vdd} 1175n {vdd} 1175.1n 0 1190n 0 1190.1n {vdd}
-+ 1195n {vdd} 1195.1n 0 1210n 0 1210.1n {vdd} 1215n {vdd} 1215.1n 0 1230n 0 1230.1n {vdd}
-+ 1235n {vdd} 1235.1n 0 2250n 0 2250.1n {vdd} 2255n {vdd} 2255.1n 0 2270n 0 2270.1n {vdd}
-+ 2275n {vdd} 2275.1n 0 2290n 0 2290.1n {vdd} 2295n {vdd} 2295.1n 0 2310n 0 2310.1n {vdd}
-+ 2315n {vdd} 2315.1n 0 2330n 0 2330.1n {vdd} 2335n {vdd} 2335.1n 0 2350n 0 2350.1n {vdd}
-+ 2355n {vdd} 2355.1n 0 2370n 0 2370.1n {vdd} 2375n {vdd} 2375.1n 0 2390n 0 2390.1n {vdd}
-+ 2395n {vdd} 2395.1n 0 2410n 0 2410.1n {vdd} 2415n {vdd} 2415.1n 0 2430n 0 2430.1n {vdd}
-+ 2435n {vdd} 2435.1n 0 2450n 0 2450.1n {vdd} 2455n {vdd} 2455.1n 0 2470n 0 2470.1n {vdd}
-+ 2475n {vdd} 2475.1n 0 3490n 0 3490.1n {vdd} 3495n {vdd} 3495.1n 0 3510n 0 3510.1n {vdd}
-+ 3515n {vdd} 3515.1n 0 3530n 0 3530.1n {vdd} 3535n {vdd} 3535.1n 0 3550n 0 3550.1n {vdd}
-+ 3555n {vdd} 3555.1n 0 3570n 0 3570.1n {vdd} 3575n {vdd} 3575.1n 0 3590n 0 3590.1n {vdd}
-+ 3595n {vdd} 3595.1n 0 3610n 0 3610.1n {vdd} 3615n {vdd} 3615.1n 0 3630n 0 3630.1n {vdd}
-+ 3635n {vdd} 3635.1n 0 3650n 0 3650.1n {vdd} 3655n {vdd} 3655.1n 0 3670n 0 3670.1n {vdd}
-+ 3675n {vdd} 3675.1n 0 3690n 0 3690.1n {vdd} 3695n {vdd} 3695.1n 0 3710n 0 3710.1n {vdd}
-+ 3715n {vdd} 3715.1n 0
-+ 4740n 0 4740.1n {vdd} 4745n {vdd} 4745.1n 0 4760n 0 4760.1n {vdd} 4765n {vdd} 4765.1n 0
-+ 4780n 0 4780.1n {vdd} 4785n {vdd} 4785.1n 0 4800n 0 4800.1n {vdd} 4805n {vdd} 4805.1n 0
-+ 4820n 0 4820.1n {vdd} 4825n {vdd} 4825.1n 0 4840n 0 4840.1n {vdd} 4845n {vdd} 4845.1n 0
-+ 4860n 0 4860.1n {vdd} 4865n {vdd} 4865.1n 0 4880n 0 4880.1n {vdd} 4885n {vdd} 4885.1n 0
-+ 4900n 0 4900.1n {vdd} 4905n {vdd} 4905.1n 0 4920n 0 4920.1n {vdd} 4925n {vdd} 4925.1n 0
-+ 4940n 0 4940.1n {vdd} 4945n {vdd} 4945.1n 0 4960n 0 4960.1n {vdd} 4965n {vdd} 4965.1n 0)
-Ven en_src 0 PWL(0n 0 995n 0 995.1n {vdd} 1240n {vdd} 1240.1n 0 2235n 0 2235.1n {vdd} 2480n {vdd}
-+ 2480.1n 0 3475n 0 3475.1n {vdd} 3720n {vdd} 3720.1n 0 4725n 0 4725.1n {vdd} 4970n {vdd} 4970.1n 0)
-Vdata data_src 0 PWL(0n 0 2240n 0 2240.1n {vdd} 3500n {vdd} 3500.1n 0 3520n 0 3520.1n {vdd}
-+ 3540n {vdd} 3540.1n 0 3560n 0 3560.1n {vdd} 3640n {vdd} 3640.1n 0 3700n 0 3700.1n {vdd}
-+ 3720n {vdd} 3720.1n 0)
+* lasts 500 ns, because the tap nodes settle through their 100 kOhm bleeds
+* with a time constant near 40 ns and the current is read after ten of them.
+* From 2725 ns twelve more clocks shift the word back out at scan_out, with
+* scan_in low.
+Vclk clk_src 0 PWL(0n 0 510n 0 510.1n {vdd} 515n {vdd} 515.1n 0 530n 0 530.1n {vdd}
++ 535n {vdd} 535.1n 0 550n 0 550.1n {vdd} 555n {vdd} 555.1n 0 570n 0 570.1n {vdd}
++ 575n {vdd} 575.1n 0 590n 0 590.1n {vdd} 595n {vdd} 595.1n 0 610n 0 610.1n {vdd}
++ 615n {vdd} 615.1n 0 630n 0 630.1n {vdd} 635n {vdd} 635.1n 0 650n 0 650.1n {vdd}
++ 655n {vdd} 655.1n 0 670n 0 670.1n {vdd} 675n {vdd} 675.1n 0 690n 0 690.1n {vdd}
++ 695n {vdd} 695.1n 0 710n 0 710.1n {vdd} 715n {vdd} 715.1n 0 730n 0 730.1n {vdd}
++ 735n {vdd} 735.1n 0 1250n 0 1250.1n {vdd} 1255n {vdd} 1255.1n 0 1270n 0 1270.1n {vdd}
++ 1275n {vdd} 1275.1n 0 1290n 0 1290.1n {vdd} 1295n {vdd} 1295.1n 0 1310n 0 1310.1n {vdd}
++ 1315n {vdd} 1315.1n 0 1330n 0 1330.1n {vdd} 1335n {vdd} 1335.1n 0 1350n 0 1350.1n {vdd}
++ 1355n {vdd} 1355.1n 0 1370n 0 1370.1n {vdd} 1375n {vdd} 1375.1n 0 1390n 0 1390.1n {vdd}
++ 1395n {vdd} 1395.1n 0 1410n 0 1410.1n {vdd} 1415n {vdd} 1415.1n 0 1430n 0 1430.1n {vdd}
++ 1435n {vdd} 1435.1n 0 1450n 0 1450.1n {vdd} 1455n {vdd} 1455.1n 0 1470n 0 1470.1n {vdd}
++ 1475n {vdd} 1475.1n 0 1990n 0 1990.1n {vdd} 1995n {vdd} 1995.1n 0 2010n 0 2010.1n {vdd}
++ 2015n {vdd} 2015.1n 0 2030n 0 2030.1n {vdd} 2035n {vdd} 2035.1n 0 2050n 0 2050.1n {vdd}
++ 2055n {vdd} 2055.1n 0 2070n 0 2070.1n {vdd} 2075n {vdd} 2075.1n 0 2090n 0 2090.1n {vdd}
++ 2095n {vdd} 2095.1n 0 2110n 0 2110.1n {vdd} 2115n {vdd} 2115.1n 0 2130n 0 2130.1n {vdd}
++ 2135n {vdd} 2135.1n 0 2150n 0 2150.1n {vdd} 2155n {vdd} 2155.1n 0 2170n 0 2170.1n {vdd}
++ 2175n {vdd} 2175.1n 0 2190n 0 2190.1n {vdd} 2195n {vdd} 2195.1n 0 2210n 0 2210.1n {vdd}
++ 2215n {vdd} 2215.1n 0
++ 2740n 0 2740.1n {vdd} 2745n {vdd} 2745.1n 0 2760n 0 2760.1n {vdd} 2765n {vdd} 2765.1n 0
++ 2780n 0 2780.1n {vdd} 2785n {vdd} 2785.1n 0 2800n 0 2800.1n {vdd} 2805n {vdd} 2805.1n 0
++ 2820n 0 2820.1n {vdd} 2825n {vdd} 2825.1n 0 2840n 0 2840.1n {vdd} 2845n {vdd} 2845.1n 0
++ 2860n 0 2860.1n {vdd} 2865n {vdd} 2865.1n 0 2880n 0 2880.1n {vdd} 2885n {vdd} 2885.1n 0
++ 2900n 0 2900.1n {vdd} 2905n {vdd} 2905.1n 0 2920n 0 2920.1n {vdd} 2925n {vdd} 2925.1n 0
++ 2940n 0 2940.1n {vdd} 2945n {vdd} 2945.1n 0 2960n 0 2960.1n {vdd} 2965n {vdd} 2965.1n 0)
+Ven en_src 0 PWL(0n 0 495n 0 495.1n {vdd} 740n {vdd} 740.1n 0 1235n 0 1235.1n {vdd} 1480n {vdd}
++ 1480.1n 0 1975n 0 1975.1n {vdd} 2220n {vdd} 2220.1n 0 2725n 0 2725.1n {vdd} 2970n {vdd} 2970.1n 0)
+Vdata data_src 0 PWL(0n 0 1240n 0 1240.1n {vdd} 2000n {vdd} 2000.1n 0 2020n 0 2020.1n {vdd}
++ 2040n {vdd} 2040.1n 0 2060n 0 2060.1n {vdd} 2140n {vdd} 2140.1n 0 2200n 0 2200.1n {vdd}
++ 2220n {vdd} 2220.1n 0)
 
 * digital inputs through the kit's buffers on their own supply
 Xbph0 phase0 ph_src vdrive 0 sg13g2_buf_2
@@ -67,42 +68,42 @@ Rload rf_out 0 50
 
 Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap
 
-.options method=gear reltol=1e-4
-.tran 0.1n 4980n 0 0.5n
+.options method=gear reltol=1e-4 klu
+.tran 0.1n 2980n 0 0.5n
 
 * mean supply current over the last 100 ns of each window, ending before the
 * next scan enable edge
-.meas tran current_reset avg i(Vdd) from=890n to=990n
-.meas tran current_zeros avg i(Vdd) from=2130n to=2230n
-.meas tran current_ones avg i(Vdd) from=3370n to=3470n
-.meas tran current_word avg i(Vdd) from=4620n to=4720n
+.meas tran current_reset avg i(Vdd) from=390n to=490n
+.meas tran current_zeros avg i(Vdd) from=1130n to=1230n
+.meas tran current_ones avg i(Vdd) from=1870n to=1970n
+.meas tran current_word avg i(Vdd) from=2620n to=2720n
 .meas tran supply_current_ua param='-1e6 * min(min(current_reset, current_zeros), min(current_ones, current_word))'
 
 * every bit at its bank's own inverters after the word load, as the
 * complement that drives the unit bleeds (b0_n, b1_n, b2_n)
-.meas tran bank0_b0_n find v(xdut.xrf.xbank0.b0_n) at=4710n
-.meas tran bank0_b1_n find v(xdut.xrf.xbank0.b1_n) at=4710n
-.meas tran bank0_b2_n find v(xdut.xrf.xbank0.b2_n) at=4710n
-.meas tran bank1_b0_n find v(xdut.xrf.xbank1.b0_n) at=4710n
-.meas tran bank1_b1_n find v(xdut.xrf.xbank1.b1_n) at=4710n
-.meas tran bank1_b2_n find v(xdut.xrf.xbank1.b2_n) at=4710n
-.meas tran bank2_b0_n find v(xdut.xrf.xbank2.b0_n) at=4710n
-.meas tran bank2_b1_n find v(xdut.xrf.xbank2.b1_n) at=4710n
-.meas tran bank2_b2_n find v(xdut.xrf.xbank2.b2_n) at=4710n
-.meas tran bank3_b0_n find v(xdut.xrf.xbank3.b0_n) at=4710n
-.meas tran bank3_b1_n find v(xdut.xrf.xbank3.b1_n) at=4710n
-.meas tran bank3_b2_n find v(xdut.xrf.xbank3.b2_n) at=4710n
+.meas tran bank0_b0_n find v(xdut.xrf.xbank0.b0_n) at=2710n
+.meas tran bank0_b1_n find v(xdut.xrf.xbank0.b1_n) at=2710n
+.meas tran bank0_b2_n find v(xdut.xrf.xbank0.b2_n) at=2710n
+.meas tran bank1_b0_n find v(xdut.xrf.xbank1.b0_n) at=2710n
+.meas tran bank1_b1_n find v(xdut.xrf.xbank1.b1_n) at=2710n
+.meas tran bank1_b2_n find v(xdut.xrf.xbank1.b2_n) at=2710n
+.meas tran bank2_b0_n find v(xdut.xrf.xbank2.b0_n) at=2710n
+.meas tran bank2_b1_n find v(xdut.xrf.xbank2.b1_n) at=2710n
+.meas tran bank2_b2_n find v(xdut.xrf.xbank2.b2_n) at=2710n
+.meas tran bank3_b0_n find v(xdut.xrf.xbank3.b0_n) at=2710n
+.meas tran bank3_b1_n find v(xdut.xrf.xbank3.b1_n) at=2710n
+.meas tran bank3_b2_n find v(xdut.xrf.xbank3.b2_n) at=2710n
 
 * the word shifted back out, sampled 1 ns before each rising clock edge
-.meas tran scan_out_01 find v(scan_out) at=4739n
-.meas tran scan_out_02 find v(scan_out) at=4759n
-.meas tran scan_out_03 find v(scan_out) at=4779n
-.meas tran scan_out_04 find v(scan_out) at=4799n
-.meas tran scan_out_05 find v(scan_out) at=4819n
-.meas tran scan_out_06 find v(scan_out) at=4839n
-.meas tran scan_out_07 find v(scan_out) at=4859n
-.meas tran scan_out_08 find v(scan_out) at=4879n
-.meas tran scan_out_09 find v(scan_out) at=4899n
-.meas tran scan_out_10 find v(scan_out) at=4919n
-.meas tran scan_out_11 find v(scan_out) at=4939n
-.meas tran scan_out_12 find v(scan_out) at=4959n
+.meas tran scan_out_01 find v(scan_out) at=2739n
+.meas tran scan_out_02 find v(scan_out) at=2759n
+.meas tran scan_out_03 find v(scan_out) at=2779n
+.meas tran scan_out_04 find v(scan_out) at=2799n
+.meas tran scan_out_05 find v(scan_out) at=2819n
+.meas tran scan_out_06 find v(scan_out) at=2839n
+.meas tran scan_out_07 find v(scan_out) at=2859n
+.meas tran scan_out_08 find v(scan_out) at=2879n
+.meas tran scan_out_09 find v(scan_out) at=2899n
+.meas tran scan_out_10 find v(scan_out) at=2919n
+.meas tran scan_out_11 find v(scan_out) at=2939n
+.meas tran scan_out_12 find v(scan_out) at=2959n

@@ -42,7 +42,7 @@ Rload rf_out 0 50
 Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap
 Xbout scan_load scan_out vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 * 1.2 ps is 30 steps a carrier period; the step is held there, not by reltol.
 * A 2.4 ps step moved state 2 by 0.6 deg and one settle time by 0.26 ns at tt.
 .tran 1p {start + 4 * dwell} 0 {maxstep}

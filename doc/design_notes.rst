@@ -170,3 +170,49 @@ Unequal die after a new trim table
   With the fine banks in the trim table, the die written for codes 1, 6, 3, 5
   solved to 2, 7, 4, 7. The die files are written from the committed table by
   their generator, and a test holds the solved word to the idle bench's.
+
+Bank dummy plate tie
+  The via that ties a dummy unit's plate sat where TopMetal1 enclosed it by
+  only 0.09 um (TV1.d) and left a Metal5 notch (M5.b). The via now sits on the
+  plate's Metal5 extension under a larger TopMetal1 patch.
+
+Resistor layers over a guard ring
+  The GDS finishing step copies a resistor cell's pSD onto nSD and EXTBlock,
+  and with the generator's guard ring in that cell it gave 2,250 Rhi.d
+  errors. The bank's resistors are drawn without a guard ring, and the bank's
+  own ring taps the substrate. The finishing step finds the resistors by a
+  device cell name that holds rhigh or rppd, and stops on any other.
+
+Conditional in a control section
+  In the bank bench, ``let a = b > c ? ...`` was read by ngspice as output
+  redirection and wrote a file named after the vector into the project root.
+  The maximum is written as (a + b + abs(a - b)) / 2.
+
+Extracted banks larger than the schematic
+  Each unit's drain node carries about 7.5 fF of resistor body and strap in
+  the drawn bank, so code 4 rose from 160.9 to 179.3 fF and the step fell from
+  17.6 to 15 fF. Synthesis now absorbs each tap's own code-4 capacitance as
+  measured on the extracted bank.
+
+apn_m45 offset with the fine bank
+  With the fine bank, the 20 fF offset that apn_m45 absorbed below its code-4
+  value left S22 at -9.99 dB at ss_hot. An offset of 7 fF, about one fine
+  code, gives -10.83 dB on the extracted core.
+
+Return loss before the SP4T retune
+  With the extracted SP4T and the old coils, the whole path reached only
+  -8.51 dB (S11) and -7.59 dB (S22) at ss_hot and -5.92 dB (S22) at ff_hot,
+  past the specification's -8 dB. The cause was the SP4T's own match, which
+  its coil retune mended, not the banks.
+
+Walk and idle time on the extracted core
+  The SP4T's extracted netlist holds every finger as a device (80 a cell), so
+  the walk bench, which runs the whole circuit for 53 ns in steps of at most
+  1.2 ps, rose to about 17 minutes per corner, and to 31 minutes at ss_cold,
+  where each Newton iteration took 2.2 times as long as at tt for the same
+  count of iterations and time points (6,694 points in the first 8 ns). The
+  walk and idle decks now use ngspice's KLU solver, which ran the walk at tt
+  in 10 % less CPU time with every figure equal to four digits, and idle's
+  static-current windows are 500 ns in place of 1 us, still more than ten
+  time constants of the tap bleeds, which cut idle from 7.5 to 5.2 minutes
+  with the same current (0.0535 uA) and no wrong bit.

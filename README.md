@@ -136,8 +136,10 @@ cell, whose hub holds about 90 fF with every path off. The drawn SP4T is
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys and
-Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest. The sign-off
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys, Magic,
+netgen, KLayout with its Python module (`$PYTHON_EXE`, for the GDS finishing
+step and the layout views) and Python 3 with numpy, scipy, scikit-rf,
+matplotlib and pytest. The sign-off
 command `signoff` is a tool this project needs: only a run whose last line says
 SIGNOFF PASS is signed off.
 
@@ -211,10 +213,26 @@ wire always matches the one the networks instantiate.
 ## Sign-off
 
 `signoff run signoff/cistap.toml` runs every bench at every corner of the
-specification and holds each figure to its limit. Rows that are not met yet
-stand in `signoff/pending` with their reason, and CI prints that list.
+specification on the extracted SP4T and banks and holds each figure to its
+limit. `signoff/sp4t.toml`, `signoff/trim_bank.toml` and
+`signoff/trim_bank_fine.toml` hold each drawn cell to DRC, LVS and its own
+row, and CI runs them alongside the main configuration. Rows that are not met
+yet stand in `signoff/pending` with their reason, and CI prints that list.
+
+Two planted faults check that the checks bite. Each is a patch under
+`tests/faults/` that sign-off applies to a copy of the project:
+
+| fault | patch | must fail |
+|---|---|---|
+| one throw's series gate resistor shorted by its Metal1 pad | `sp4t_gate_resistor_shorted.patch` | LVS of `sp4t` |
+| trim buses of states 1 and 2 swapped between the logic and the banks | `trim_buses_swapped.patch` | row `scan_word_order` |
+
+The crossings of the specification's ranges beyond the five corners are run
+outside CI with `benches/crossings.py`, and `doc/crossings.rst` keeps each
+run's command and figures.
 
 ## Documents
 
 - `doc/design_review.rst`: findings of the review of the plan and what covers each.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
+- `doc/crossings.rst`: runs at the crossings of process, passives, supply and temperature, and of the coil tolerances.
