@@ -75,29 +75,25 @@ place sp4t_shunt 0 $shunt_y
 place sp4t_rhigh_gate $resistor_x [expr {$series_y - 0.36}]
 place sp4t_rhigh_gate $resistor_x [expr {$shunt_y - 0.36}]
 
-# strap the series fingers: hub down, throw up, both on Metal3
-for {set k 0} {$k <= $series_fingers} {incr k} {
-    set x [expr {$pitch * $k - $series_half}]
-    if {$k % 2} {
-        rect [expr {$x - 0.1}] [expr {$series_y - 0.95}] [expr {$x + 0.1}] [expr {$series_y - 0.15}] via2
-        rect [expr {$x - 0.1}] [expr {$hub_bar + 0.5}] [expr {$x + 0.1}] [expr {$series_y - 0.1}] m3
-    } else {
-        rect [expr {$x - 0.1}] [expr {$series_y + 0.15}] [expr {$x + 0.1}] [expr {$series_y + 0.95}] via2
-        rect [expr {$x - 0.1}] [expr {$series_y + 0.1}] [expr {$x + 0.1}] [expr {$throw_bar + 0.3}] m3
+# strap a device's fingers on Metal3: odd ones down to low, even ones up to high
+proc strap {fingers y low high} {
+    global pitch
+    set half [expr {$pitch * $fingers / 2.0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$pitch * $k - $half}]
+        if {$k % 2} {
+            rect [expr {$x - 0.1}] [expr {$y - 0.95}] [expr {$x + 0.1}] [expr {$y - 0.15}] via2
+            rect [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {$y - 0.1}] m3
+        } else {
+            rect [expr {$x - 0.1}] [expr {$y + 0.15}] [expr {$x + 0.1}] [expr {$y + 0.95}] via2
+            rect [expr {$x - 0.1}] [expr {$y + 0.1}] [expr {$x + 0.1}] $high m3
+        }
     }
 }
 
-# strap the shunt fingers: throw down, vss up
-for {set k 0} {$k <= $shunt_fingers} {incr k} {
-    set x [expr {$pitch * $k - $shunt_half}]
-    if {$k % 2} {
-        rect [expr {$x - 0.1}] [expr {$shunt_y - 0.95}] [expr {$x + 0.1}] [expr {$shunt_y - 0.15}] via2
-        rect [expr {$x - 0.1}] [expr {$throw_bar + 1.2}] [expr {$x + 0.1}] [expr {$shunt_y - 0.1}] m3
-    } else {
-        rect [expr {$x - 0.1}] [expr {$shunt_y + 0.15}] [expr {$x + 0.1}] [expr {$shunt_y + 0.95}] via2
-        rect [expr {$x - 0.1}] [expr {$shunt_y + 0.1}] [expr {$x + 0.1}] [expr {$vss_bar + 0.5}] m3
-    }
-}
+# strap the series device (hub down, throw up) and the shunt device (throw down, vss up)
+strap $series_fingers $series_y [expr {$hub_bar + 0.5}] [expr {$throw_bar + 0.3}]
+strap $shunt_fingers $shunt_y [expr {$throw_bar + 1.2}] [expr {$vss_bar + 0.5}]
 
 # join each top gate bar to its resistor
 # The joint is narrower than the bar, so that it clears the end finger's strap by the M1.b space.
