@@ -208,11 +208,13 @@ Return loss before the SP4T retune
 Walk and idle time on the extracted core
   The SP4T's extracted netlist holds every finger as a device (80 a cell), so
   the walk bench, which runs the whole circuit for 53 ns in steps of at most
-  1.2 ps, rose to about 17 minutes per corner, and to 31 minutes at ss_cold,
-  where each Newton iteration took 2.2 times as long as at tt for the same
-  count of iterations and time points (6,694 points in the first 8 ns). The
-  walk and idle decks now use ngspice's KLU solver, which ran the walk at tt
-  in 10 % less CPU time with every figure equal to four digits, and idle's
+  1.2 ps, took about 17 minutes per corner in a first sign-off run on a fully
+  loaded machine, and 31 minutes at ss_cold. A short run of its first 8 ns
+  showed the same count of time points and iterations at ss_cold as at tt
+  (6,694 points, 20,108 iterations) at 2.2 times the CPU time. The walk and
+  idle decks now use ngspice's KLU solver, which ran the whole walk at tt in
+  10 % less CPU time with every figure equal to four digits, and in the CI
+  run every walk corner, ss_cold included, took 797 to 831 s. Idle's
   static-current windows are 500 ns in place of 1 us, still more than ten
   time constants of the tap bleeds, which cut idle from 7.5 to 5.2 minutes
   with the same current (0.0535 uA) and no wrong bit.

@@ -37,48 +37,73 @@ as extracted from their layout.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/cistap.toml`
-(the CI run of commit 9b3d83a on a clean clone) on the schematic netlists:
-the xschem leaves (`sp4t`, `trim_bank`, `gate_driver`), the networks
-written by `make synth`, the logic netlist written by `make logic` and the
-lumped coil and line models. No layout has
-been drawn or extracted yet, and the model rows are not built. Worst is the
-worst over the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the
-row names its own.
+Every figure below comes from the CI run of commit 34d2742 on a clean clone
+(`signoff run signoff/cistap.toml`, SIGNOFF OPEN with every miss on the
+pending list). The SP4Ts and the four banks are simulated as extracted from
+their layout (capacitance only). The gate drivers and the logic are their
+schematic and synthesised netlists, and the networks, coils and lines are
+the lumped models, which sign-off reports as simulated from the schematic.
+Worst is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot,
+ff_cold) unless the row names its own.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| phase error before trim, 24.25 to 43.5 GHz | 22.5 deg | 5.75 deg | ff_cold | sparams |
-| same, 8 mismatch samples | 22.5 deg | 5.30 deg | tt | sparams |
-| insertion loss, codes 0, 4, 7 | 12 dB | 7.75 dB | ss_hot | sparams |
-| RMS gain error, worst over 81 code choices | 1.0 dB | 0.42 dB | ss_hot | sparams |
-| S11, codes 0, 4, 7 | -8 dB | -9.10 dB | ss_hot | sparams |
-| S22, codes 0, 4, 7 | -8 dB | -9.15 dB | ss_hot | sparams |
-| RMS phase error after trim, both bands | 7 deg | 1.73 deg | tt | trim |
-| phase error at 28 GHz, logic acting | 22.5 deg | 3.14 deg (tt), 3.74 deg (all) | ss_cold | walk |
-| settling after a phase-word edge | 10 ns | 1.57 ns | ss_cold | walk |
-| static supply current | 1 uA | 0.063 uA | tt | idle |
-| insertion loss at 28 GHz (stretch) | 9 dB | 7.47 dB | ss_hot | sparams |
-| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 15.2 deg | ff_cold | trim |
+| phase error before trim, 24.25 to 43.5 GHz | 22.5 deg | 5.08 deg | ss_hot | sparams |
+| same, 8 mismatch samples | 22.5 deg | 3.29 deg | tt | sparams |
+| insertion loss, codes 0, 4, 7 | 12 dB | 9.90 dB | ss_hot | sparams |
+| RMS gain error, worst over 81 code choices | 1.0 dB | 0.48 dB | ss_hot | sparams |
+| S11, codes 0, 4, 7 | -8 dB | -10.80 dB | ss_hot | sparams |
+| S22, codes 0, 4, 7 | -8 dB | -10.83 dB | ss_hot | sparams |
+| RMS phase error after trim, both bands | 7 deg | 1.78 deg | ss_hot | trim |
+| phase error at 28 GHz, logic acting | 22.5 deg | 0.82 deg (tt), 1.85 deg (all) | ss_hot | walk |
+| settling after a phase-word edge | 10 ns | 1.78 ns | ss_cold | walk |
+| static supply current | 1 uA | 0.054 uA | tt | idle |
+| insertion loss at 28 GHz (stretch) | 9 dB | 8.43 dB | ss_hot | sparams |
+| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 14.7 deg | ff_cold | trim |
 | model agreement, trimmed yield | 3 deg, 95 % | not built | | |
 | logic bench, reset test, flow slack | | not built | | |
 
-The project's own rows from the same run:
+The project's own rows from the same run, and those of the drawn cells'
+configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
 
 | row | limit | worst | where |
 |---|---|---|---|
-| scan word order at the banks | 0 wrong bits | 0 | tt |
-| SP4T return loss, port and on throw, standalone | -14 dB | -14.45 dB, -14.42 dB | ss_hot |
-| trim reach, states 1 to 3 against state 0 | 10 deg | 5.59 deg (unmet) | ff_hot |
-| largest trim step | 3 deg | 5.27 deg (unmet, state 3) | tt |
+| S11 and S22 of the whole path, codes 0, 4, 7 (budget) | -10 dB | -10.80 dB, -10.83 dB | ss_hot |
+| RMS phase error after trim, 8 mismatch samples | 7 deg | 1.58 deg | tt |
+| wrong trim bits inside the banks and at scan_out | 0 | 0 | tt |
+| largest trim step | 3 deg | 2.29 deg | ss_cold |
+| trim reach, states 1 to 3 against state 0 | 10 deg | 4.47 deg (unmet) | ff_hot |
+| SP4T return loss, port and on throw, standalone (`sp4t`) | -14 dB | -14.46 dB | ss_hot |
+| code-step non-linearity (`trim_bank`) | 0.5 LSB | 0.026 LSB | ff_hot |
+| code-step non-linearity (`trim_bank_fine`) | 0.5 LSB | 0.038 LSB | ff_hot |
 
-The walk bench simulates 63 ns (five states of 12 ns after a 3 ns reset) with
-a largest step of 1.2 ps, Gear integration and reltol 1e-3. In that run, held
-to two cores with `taskset` so that two ngspice runs shared them, each walk
-corner took 144 s at tt, 142 s at ss_hot, 134 s at ss_cold, 122 s at ff_hot
-and 135 s at ff_cold (from the run folder's file times), and the whole of CI
-took 7.7 minutes. Rows that are not met stand in `signoff/pending` with their
-reasons.
+| cell | area | wiring capacitance |
+|---|---|---|
+| `sp4t` | 1444 um2 | 100.6 fF |
+| `trim_bank` | 6675 um2 | 223.2 fF |
+| `trim_bank_fine` | 5412 um2 | 180.7 fF |
+
+Both planted faults were caught in that run. The crossings of the
+specification's ranges are in `doc/crossings.rst`. Every row of the
+specification holds there, while slow transistors with fast passives at 85 C
+take the whole path to -9.89 dB (S11) and -9.35 dB (S22) against the -10 dB
+budget, and two crossings take the SP4T alone past its -14 dB. Those cases
+stand in `signoff/pending`.
+
+### Run time
+
+The walk bench simulates 53 ns (state 0 from reset, then four dwells of
+12 ns on states 1, 2, 3 and 0) with a largest step of 1.2 ps, Gear
+integration, reltol 1e-3 and the KLU solver. At tt on the schematic core, a
+2.4 ps step halved its CPU time (204 s against 389 s) but moved state 2's
+error from -0.07 to 0.55 deg and the settling of two edges by 0.26 and
+0.22 ns, past the 0.5 deg and 0.2 ns allowed, so the step stays at 1.2 ps.
+On the extracted core each walk corner took 797 to 831 s in the CI run
+below (from the run folder's file times), and idle took 308 s.
+
+`.ci/run` on a clean clone with an empty HOME took 20.9 minutes held to six
+cores of this 8-core machine (`taskset -c 2-7`), while a second clean clone
+ran it held to the other two (`taskset -c 0,1`), which took TWO_CORE_TIME.
 
 ## Networks
 
@@ -192,7 +217,10 @@ missing. It prints the codes, the scan word and the predicted residual at each
 frequency, and exits with "out of trim range" when a residual exceeds 7 deg.
 Shift the scan word in with `scan_en` high, first bit first: the first bit
 lands in trim3[2] and the twelfth in trim0[0]. `make trim-table` remakes the
-sensitivity table `cistap/trim_table.csv` at the typical corner.
+sensitivity table `cistap/trim_table.csv` at the typical corner. The table is
+simulated on the schematic leaves, where the full-size bank steps about 17 %
+further than as drawn, while the trim bench that holds the trimmed error to
+its row simulates the extracted core with this table, as production would.
 
 A simulated die can be trimmed from a `make sparams` run. Give the code-4 set
 of its folder, and the command reads `sp_c4_s0.s2p` to `sp_c4_s3.s2p`:
