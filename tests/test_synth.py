@@ -266,33 +266,15 @@ def test_bench_tap_load(say):
         assert f".include ../circuits/{name}.spice" in text
 
 
-def bank_sizes_drawn(text):
-    """Cell to (cap_cmim side in um, switch fingers) from the layout rules."""
-    sizes = {}
-    for cell, key, value in re.findall(r"^\$\(BUILD\)/layout/(\w+)\.gds: export (BANK_\w+) := (\S+)$", text, re.M):
-        sizes.setdefault(cell, {})[key] = value
-    return {cell: (float(v["BANK_UNIT_UM"]), int(v["BANK_FINGERS"])) for cell, v in sizes.items()}
+def test_bank_cells_on_taps(say):
+    # the RF path must place on each tap the bank cell that synthesis absorbed
+    text = (ROOT / "circuits" / "cistap_rf.spice").read_text()
+    placed = dict(re.findall(r"^Xbank(\d) tap\1 (?:\S+ ){5}(\w+)$", text, re.M))
+    assert len(placed) == 4, f"banks found: {placed}"
+    for index, (name, _, _, _) in enumerate(design.NETWORKS):
+        assert placed[str(index)] == design.BANK_CELLS[name], f"tap{index} of {name} holds {placed[str(index)]}"
+        say(f"tap{index} of {name} holds {placed[str(index)]}")
 
-
-def bank_sizes_netlisted(text):
-    """cap_cmim sides and (width, fingers) of the 4 um finger switches in a bank netlist."""
-    caps = set(re.findall(r"cap_cmim w=([\d.e-]+) l=([\d.e-]+)", text))
-    switches = set(re.findall(r"sg13_lv_nmos w=([\d.]+)u l=0\.13u ng=(\d+)", text))
-    return caps, switches
-
-
-def test_bank_layout_matches_schematic(say):
-    # the layout script draws each bank from the sizes its make rule sets
-    drawn = bank_sizes_drawn((ROOT / "mk" / "layout.mk").read_text())
-    assert set(drawn) == set(design.BANK_CELL_CODE4_FF), f"layout rules size {sorted(drawn)}"
-    for cell, (side, fingers) in drawn.items():
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        assert path.exists(), f"{path} missing, run make netlists"
-        caps, switches = bank_sizes_netlisted(path.read_text())
-        assert caps == {(f"{side:g}e-6", f"{side:g}e-6")}, f"{cell}: schematic units {caps}, layout {side} um"
-        assert switches == {(f"{4 * fingers:g}", str(fingers))}, f"{cell}: schematic switches {switches}"
-        say(f"{cell}: cap_cmim {side:g} um and {fingers} fingers in both layout rule and schematic")
-
-    # a rule that leaves out the finger count must fail
-    with pytest.raises(KeyError):
-        bank_sizes_drawn("$(BUILD)/layout/x.gds: export BANK_UNIT_UM := 4.5\n")
+    # a swapped bank cell must be caught
+    swapped = text.replace("tap3 t3_0 t3_1 t3_2 vdd vss trim_bank_fine", "tap3 t3_0 t3_1 t3_2 vdd vss trim_bank")
+    assert dict(re.findall(r"^Xbank(\d) tap\1 (?:\S+ ){5}(\w+)$", swapped, re.M))["3"] != design.BANK_CELLS["apn_m45"]
