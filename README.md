@@ -101,9 +101,10 @@ error from -0.07 to 0.55 deg and the settling of two edges by 0.26 and
 On the extracted core each walk corner took 797 to 831 s in the CI run
 below (from the run folder's file times), and idle took 308 s.
 
-`.ci/run` on a clean clone with an empty HOME took 20.9 minutes held to six
-cores of this 8-core machine (`taskset -c 2-7`), while a second clean clone
-ran it held to the other two (`taskset -c 0,1`), which took TWO_CORE_TIME.
+`.ci/run` on a clean clone of 34d2742 with an empty HOME took 20.9 minutes
+held to six cores of this 8-core machine (`taskset -c 2-7`), while a second
+clean clone ran it held to the other two (`taskset -c 0,1`), which took
+49.0 minutes. Both ended with the same verdicts and figures.
 
 ## Networks
 
