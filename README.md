@@ -94,8 +94,9 @@ stand in `signoff/pending`.
 
 The walk bench simulates 53 ns (state 0 from reset, then four dwells of
 12 ns on states 1, 2, 3 and 0) with a largest step of 1.2 ps, Gear
-integration, reltol 1e-3 and the KLU solver. At tt on the schematic core, a
-2.4 ps step halved its CPU time (204 s against 389 s) but moved state 2's
+integration, reltol 1e-3 and the KLU solver. In one comparison at tt, run
+before the fine bank and the extracted SP4T were in, a 2.4 ps step halved
+its CPU time (204 s against 389 s) but moved state 2's
 error from -0.07 to 0.55 deg and the settling of two edges by 0.26 and
 0.22 ns, past the 0.5 deg and 0.2 ns allowed, so the step stays at 1.2 ps.
 On the extracted core each walk corner took 797 to 831 s in the CI run
