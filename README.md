@@ -105,7 +105,9 @@ below (from the run folder's file times), and idle took 308 s.
 `.ci/run` on a clean clone of 34d2742 with an empty HOME took 20.9 minutes
 held to six cores of this 8-core machine (`taskset -c 2-7`), while a second
 clean clone ran it held to the other two (`taskset -c 0,1`), which took
-49.0 minutes. Both ended with the same verdicts and figures.
+49.0 minutes. Both ended with the same verdicts and figures. On a clean
+clone of 97fdac8 with all eight cores it took 22.2 minutes, again with equal
+figures.
 
 ## Networks
 
