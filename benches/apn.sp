@@ -38,7 +38,7 @@ X3 in3 out3 tap3 0 apn_m45
 
 * Load each tap with its own trim bank at reset code 4 (BANK_CODE4_FF in
 * cistap/design.py), trim_bank on Cb2 and trim_bank_fine on Cb1. apn_m45
-* absorbs 20 fF less, so state 3 shows the offset at reset that trim takes out.
+* absorbs 7 fF less, so state 3 shows the offset at reset that trim takes out.
 XB0 tap0 0 cap_cmim w=10.88u l=10.88u $ 179.3 fF
 XB1 tap1 0 cap_cmim w=10.88u l=10.88u $ 179.3 fF
 XB2 tap2 0 cap_cmim w=7.97u l=7.97u $ 96.5 fF
