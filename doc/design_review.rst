@@ -135,7 +135,9 @@ and the test or run that covers it.
      - minor
      - ``make compression``, a 28 GHz power sweep at tt and ss_hot, recorded
        in the datasheet.
-     - not built yet (``signoff/pending`` row ``make_compression``)
+     - ``make compression`` on the extracted SP4T and banks: input 1 dB
+       compression at +9.25 dBm available at tt and +7.57 dBm at ss_hot
+       (datasheet, section Compression); ``tests/test_compression.py``
    * - R13
      - Nothing follows the chain from the solver's scan word through the
        register and trim buses to the bank bits, so two swapped buses pass
