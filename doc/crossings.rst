@@ -200,3 +200,49 @@ against the project's own budgets:
 The idle bench was not run at the crossings, and neither were the block
 benches of the networks and gate drivers, which no sign-off configuration
 holds.
+
+Mending the SP4T match
+----------------------
+
+Three attempts to bring the SP4T back to -14 dB at the two crossings are
+recorded in ``signoff/attempts/crossing_match_1.txt`` to ``_3.txt``.
+``benches/sp4t_match_grid.py`` runs the extracted SP4T alone at the five
+sign-off corners and the three crossings for every L0, L1 and LT on a grid,
+optionally with the series fingers scaled, and prints the best sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Design
+     - coil sets
+     - best over every corner dB
+     - ss_fastpass_hot dB, sign-off held
+     - ff_hot_low dB, sign-off held
+   * - product (30 um, L0 150, L1 316, LT 163 pH)
+     - 1
+     - -12.17
+     - -12.17
+     - -13.31
+   * - attempt 1, coils retuned
+     - 378
+     - -12.73
+     - -12.43
+     - -13.04
+   * - attempt 2, series 35 um
+     - 288
+     - -11.77
+     - no set
+     - no set
+   * - attempt 3, series 25 um
+     - 441
+     - -12.24
+     - no set
+     - no set
+
+"Sign-off held" means the coil sets that keep -14 dB at all five sign-off
+corners, and "no set" that none of the grid does. The crossing
+ss_fastpass_hot pairs the highest on resistance with the smallest C1 and
+hub capacitance, which the sign-off corners never combine, so the match
+cannot hold both. The product keeps its coils and devices, and both cases
+stay in ``signoff/pending`` with these figures.
