@@ -19,7 +19,7 @@ define draw_cell
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $@
 endef
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/finish_gds.py
+$(BUILD)/layout/%.gds: layout/%.tcl layout/finish_gds.py mk/layout.mk
 	$(draw_cell)
 
 # Both bank sizes come from one script, which reads the cell name, the
@@ -31,7 +31,7 @@ $(BUILD)/layout/trim_bank.gds: export BANK_FINGERS := 10
 $(BUILD)/layout/trim_bank_fine.gds: export BANK_CELL := trim_bank_fine
 $(BUILD)/layout/trim_bank_fine.gds: export BANK_UNIT_UM := 3.2
 $(BUILD)/layout/trim_bank_fine.gds: export BANK_FINGERS := 6
-$(BUILD)/layout/trim_bank_fine.gds: layout/trim_bank.tcl layout/finish_gds.py
+$(BUILD)/layout/trim_bank_fine.gds: layout/trim_bank.tcl layout/finish_gds.py mk/layout.mk
 	$(draw_cell)
 
 pex: layout
