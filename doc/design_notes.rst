@@ -218,3 +218,55 @@ Walk and idle time on the extracted core
   static-current windows are 500 ns in place of 1 us, still more than ten
   time constants of the tap bleeds, which cut idle from 7.5 to 5.2 minutes
   with the same current (0.0535 uA) and no wrong bit.
+
+Bank block run through S-parameter ports
+  The first bank block run put a ``.sp`` port on each of the ten nodes, and
+  ngspice's S-parameter analysis slows steeply with the port count: one run
+  took 113 s. Every block run now drives each node from a source in one
+  ``.ac`` analysis and reads the currents, in about 2 s. The whole path on
+  the model still runs ``.sp``, as on the transistors.
+
+Second analysis in one model deck
+  The first dice decks ran a second ``.ac`` after moving the sources to
+  rf_out for S22, and every later analysis in that session took about 8 s
+  against 0.35 s for the first. Each dice deck now runs exactly one ``.ac``
+  on an even grid that holds every wanted frequency, with a second copy of
+  each die driven from rf_out. 200 dice at 28 and 39 GHz fell from about
+  120 s to 15 s.
+
+SP4T model driven at its port
+  The first test of the SP4T model drove its port node and read no
+  transmission, because the model keeps C1 and the port bleed apart from the
+  hub, as the drawn cell does. The test drives the hub.
+
+Yield sweep on an uneven grid
+  The first yield sweep asked for the two trim bands as separate grids, and
+  the model ran one ngspice analysis per frequency point, so 20 dice took
+  115 s. One even 0.25 GHz grid from 24.25 to 43.5 GHz with the bands masked
+  afterwards runs 200 dice in about 70 s at tt.
+
+Scan clock period for ABC
+  The stock flow passed ABC a clock period of 0 ps, because it reads the
+  period from the SDC only where it is a literal number, and the SDC sets it
+  from a variable. ``ABC_CLOCK_PERIOD_IN_PS`` is now set in
+  ``flow/config.mk``.
+
+Reset test counted every check as unknown
+  Icarus 13 took ``$isunknown`` of a concatenation as true with every bit
+  known, so the first reset test failed every check. The test now compares
+  the XOR of all output bits with x, which Icarus 12 and 13 both read
+  correctly.
+
+Unknown shifted in at reset release
+  The first logic bench released rst_n with scan_en high and scan_in still
+  unknown, which shifted x into the register. Reset is now released with
+  scan_en low, at the tester's setup point.
+
+make yield on the schematic leaves
+  In a fresh clone ``make yield`` found no extracted netlists, since
+  ``make all`` draws the layout but does not extract it, and ran the dice on
+  the schematic SP4T and banks. There the banks hold about 18 fF less at
+  code 4 than synthesis absorbed, and the result was 98.5 % with the worst
+  die at 8.10 deg and the median at 4.08 deg, against 100 %, 3.75 and
+  1.52 deg in sign-off. ``make yield`` now runs ``make pex`` first, and the
+  command prints the netlist it takes for every cell.

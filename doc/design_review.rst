@@ -154,14 +154,19 @@ and the test or run that covers it.
      - serious
      - Global draws at tt only; outer corners draw local mismatch and the coil
        tolerance.
-     - not built yet (yield bench, ``signoff/pending`` row ``make_yield``)
+     - yield bench at every corner and ``make yield``, which print the draws
+       they used (``global_cap_sigma_pct`` is 0 away from tt);
+       ``tests/test_yield.py`` holds the global factor at exactly 1 at the
+       four outer corners
    * - R15
      - A bank modelled without its tap wire moves 37 to 58 % less per code at
        39 GHz than on the transistors, while agreement is held at code 4 only.
      - serious
      - The bank's block run includes its tap wire, and agreement is the worst
        over codes 0, 4 and 7.
-     - not built yet (row ``model_agreement`` pending)
+     - row ``model_agreement`` (worst over states, codes 0, 4 and 7 and
+       both frequencies); row ``bank_code4_error`` on the bank's block run;
+       planted fault ``tests/faults/fine_bank_unit_enlarged.patch``
    * - R16
      - The walk, the extracted SP4T and the other benches put CI past its
        30-minute aim and near its limit on two cores.

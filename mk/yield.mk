@@ -6,6 +6,9 @@ YIELD_SEED ?= 1
 
 .PHONY: yield
 
-yield: all
+# The drawn cells are extracted first, so the dice stand on the same SP4T and
+# banks as the sign-off runs. On the schematic leaves the banks hold less
+# than synthesis absorbed, which widens the trimmed error.
+yield: all pex
 	@echo "yield: CORNER=$(CORNER), seed $(YIELD_SEED), results in $(BUILD)/yield/$(CORNER)"
 	$(PYTHON) -m cistap.yield_bench --corner '$(CORNER)' --seed $(YIELD_SEED) --folder $(BUILD)/yield/$(CORNER) --plot

@@ -184,18 +184,6 @@ module ctrl_tb;
         #(SEL_BUDGET);
         expect_bits($sformatf("sel for phase %0d after %0d", to, from), sel, 4'b0001 << to);
       end
-    phase = 2'd0;
-    #(SEL_BUDGET);
-    expect_bits("sel for phase 0", sel, 4'b0001);
-    phase = 2'd1;
-    #(SEL_BUDGET);
-    expect_bits("sel for phase 1", sel, 4'b0010);
-    phase = 2'd2;
-    #(SEL_BUDGET);
-    expect_bits("sel for phase 2", sel, 4'b0100);
-    phase = 2'd3;
-    #(SEL_BUDGET);
-    expect_bits("sel for phase 3", sel, 4'b1000);
     @(posedge scan_clk);
     #(IDLE);
 

@@ -37,31 +37,37 @@ as extracted from their layout.
 
 ## Results
 
-Every figure below comes from the CI run of commit 34d2742 on a clean clone
-(`signoff run signoff/cistap.toml`, SIGNOFF OPEN with every miss on the
-pending list). The SP4Ts and the four banks are simulated as extracted from
-their layout (capacitance only). The gate drivers and the logic are their
-schematic and synthesised netlists, and the networks, coils and lines are
-the lumped models, which sign-off reports as simulated from the schematic.
-Worst is the worst over the five corners (tt, ss_hot, ss_cold, ff_hot,
-ff_cold) unless the row names its own.
+Every figure below comes from the CI run of commit 6b6691b on a clean clone
+with an empty HOME (`.ci/run`, green; `signoff run signoff/cistap.toml`
+ends SIGNOFF OPEN, with trim reach the only open row). The SP4Ts and the
+four banks are simulated as extracted from their layout (capacitance only).
+The gate drivers and the logic are their schematic and synthesised
+netlists, and the networks, coils and lines are the lumped models, which
+sign-off reports as simulated from the schematic. Worst is the worst over
+the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names
+its own. `doc/datasheet.rst` gives typical and best figures as well.
 
-| row | limit | worst | where | bench |
+| row | limit | worst | where | bench, source |
 |---|---|---|---|---|
-| phase error before trim, 24.25 to 43.5 GHz | 22.5 deg | 5.08 deg | ss_hot | sparams |
-| same, 8 mismatch samples | 22.5 deg | 3.29 deg | tt | sparams |
-| insertion loss, codes 0, 4, 7 | 12 dB | 9.90 dB | ss_hot | sparams |
-| RMS gain error, worst over 81 code choices | 1.0 dB | 0.48 dB | ss_hot | sparams |
-| S11, codes 0, 4, 7 | -8 dB | -10.80 dB | ss_hot | sparams |
-| S22, codes 0, 4, 7 | -8 dB | -10.83 dB | ss_hot | sparams |
-| RMS phase error after trim, both bands | 7 deg | 1.78 deg | ss_hot | trim |
-| phase error at 28 GHz, logic acting | 22.5 deg | 0.82 deg (tt), 1.85 deg (all) | ss_hot | walk |
-| settling after a phase-word edge | 10 ns | 1.78 ns | ss_cold | walk |
-| static supply current | 1 uA | 0.054 uA | tt | idle |
-| insertion loss at 28 GHz (stretch) | 9 dB | 8.43 dB | ss_hot | sparams |
-| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 14.7 deg | ff_cold | trim |
-| model agreement, trimmed yield | 3 deg, 95 % | not built | | |
-| logic bench, reset test, flow slack | | not built | | |
+| phase error before trim, 24.25 to 43.5 GHz | 22.5 deg | 5.08 deg | ss_hot | sparams, extracted core |
+| same, 8 mismatch samples | 22.5 deg | 3.29 deg | tt | sparams, extracted core |
+| insertion loss, codes 0, 4, 7 | 12 dB | 9.90 dB | ss_hot | sparams, extracted core |
+| RMS gain error, worst over 81 code choices | 1.0 dB | 0.48 dB | ss_hot | sparams, extracted core |
+| S11, codes 0, 4, 7 | -8 dB | -10.80 dB | ss_hot | sparams, extracted core |
+| S22, codes 0, 4, 7 | -8 dB | -10.83 dB | ss_hot | sparams, extracted core |
+| RMS phase error after trim, both bands | 7 deg | 1.78 deg | ss_hot | trim, extracted core |
+| phase error at 28 GHz, logic acting | 22.5 deg | 0.82 deg (tt), 1.85 deg (all) | ss_hot | walk, extracted core |
+| settling after a phase-word edge | 10 ns | 1.78 ns | ss_cold | walk, extracted core |
+| static supply current | 1 uA | 0.054 uA | tt | idle, extracted core |
+| model against transistors, phase difference at 28 and 39 GHz, codes 0, 4, 7 | 3 deg | 0.24 deg | ss_hot | model |
+| dice of 200 within 7 deg RMS after trim | at least 95 % | 100 % (worst die 3.75 deg, none out of range) | every corner | yield, model |
+| failed checks of the logic bench | 0 | 0 | | logic, RTL in Icarus |
+| outputs unknown after reset | 0 | 0 | | logic, RTL in Icarus |
+| worst setup slack, slow and fast, 5 % derate | 0 ns | 1.47 ns | | flow, routed logic |
+| worst hold slack, slow and fast, 5 % derate | 0 ns | 0.12 ns | | flow, routed logic |
+| routing, antenna, electrical and DRC violations | 0 | 0 | | flow, routed logic |
+| insertion loss at 28 GHz (stretch) | 9 dB | 8.43 dB | ss_hot | sparams, extracted core |
+| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 14.7 deg | ff_cold | trim, extracted core |
 
 The project's own rows from the same run, and those of the drawn cells'
 configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
@@ -73,6 +79,7 @@ configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
 | wrong trim bits inside the banks and at scan_out | 0 | 0 | tt |
 | largest trim step | 3 deg | 2.29 deg | ss_cold |
 | trim reach, states 1 to 3 against state 0 | 10 deg | 4.47 deg (unmet) | ff_hot |
+| code-4 capacitance of each bank's block run against what synthesis absorbed | 5 % | 0.21 % | tt |
 | SP4T return loss, port and on throw, standalone (`sp4t`) | -14 dB | -14.46 dB | ss_hot |
 | code-step non-linearity (`trim_bank`) | 0.5 LSB | 0.026 LSB | ff_hot |
 | code-step non-linearity (`trim_bank_fine`) | 0.5 LSB | 0.038 LSB | ff_hot |
@@ -83,12 +90,25 @@ configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
 | `trim_bank` | 6675 um2 | 223.2 fF |
 | `trim_bank_fine` | 5412 um2 | 180.7 fF |
 
-Both planted faults were caught in that run. The crossings of the
+The routed logic holds 64 cells in a core of 3375 um2. The whole macro,
+with the coils, lines and network capacitors estimated, comes to about
+0.31 mm2 (`doc/datasheet.rst`, section Area).
+
+All four planted faults were caught in that run. The crossings of the
 specification's ranges are in `doc/crossings.rst`. Every row of the
 specification holds there, while slow transistors with fast passives at 85 C
 take the whole path to -9.89 dB (S11) and -9.35 dB (S22) against the -10 dB
-budget, and two crossings take the SP4T alone past its -14 dB. Those cases
-stand in `signoff/pending`.
+budget, and two crossings take the SP4T alone past its -14 dB. Three recorded
+attempts on the SP4T's match did not mend them, so those cases stand in
+`signoff/pending` with their best figures.
+
+### Release
+
+`signoff run signoff/cistap.toml --release` was tried on a clean clone of
+6b6691b after its CI run. It ended SIGNOFF FAIL: every row held except
+`trim_reach` (4.47 deg against 10 deg at ff_hot), whose three recorded
+attempts were not yet named in its `out_of_reach` key, so the release bar
+counted it as open. The row now names them.
 
 ### Run time
 
@@ -99,15 +119,17 @@ before the fine bank and the extracted SP4T were in, a 2.4 ps step halved
 its CPU time (204 s against 389 s) but moved state 2's
 error from -0.07 to 0.55 deg and the settling of two edges by 0.26 and
 0.22 ns, past the 0.5 deg and 0.2 ns allowed, so the step stays at 1.2 ps.
-On the extracted core each walk corner took 797 to 831 s in the CI run
-below (from the run folder's file times), and idle took 308 s.
+On the extracted core each walk corner took 797 to 831 s in the CI run of
+34d2742 (from the run folder's file times), and idle took 308 s.
 
-`.ci/run` on a clean clone of 34d2742 with an empty HOME took 20.9 minutes
-held to six cores of this 8-core machine (`taskset -c 2-7`), while a second
-clean clone ran it held to the other two (`taskset -c 0,1`), which took
-49.0 minutes. Both ended with the same verdicts and figures. On a clean
-clone of 97fdac8 with all eight cores it took 22.2 minutes, again with equal
-figures.
+`.ci/run` on a clean clone of 6b6691b with an empty HOME took 21.4 minutes
+on all eight cores of this machine, of which the specification's benches
+took 15.4 minutes and the four faults 5.2 minutes. The model bench takes
+about 30 s of CPU a corner, the yield bench 30 to 120 s, the logic bench
+2 s and the flow about 100 s. Before the model, yield, logic and flow
+benches were added, `.ci/run` on a clean clone of 34d2742 took 20.9
+minutes held to six cores (`taskset -c 2-7`) and 49.0 minutes held to two
+(`taskset -c 0,1`), with the same verdicts and figures.
 
 ## Networks
 
@@ -167,8 +189,10 @@ cell, whose hub holds about 90 fF with every path off. The drawn SP4T is
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Yosys, Magic,
 netgen, KLayout with its Python module (`$PYTHON_EXE`, for the GDS finishing
-step and the layout views) and Python 3 with numpy, scipy, scikit-rf,
-matplotlib and pytest. The sign-off
+step, the layout views and the flow's DRC), OpenVAF for the Verilog-A model,
+Icarus Verilog for the logic bench, OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME` for the logic's flow, and Python 3 with numpy, scipy,
+scikit-rf, matplotlib and pytest. The sign-off
 command `signoff` is a tool this project needs: only a run whose last line says
 SIGNOFF PASS is signed off.
 
@@ -200,6 +224,22 @@ which a run at another corner leaves in place.
 | `sp_cC_sS.s2p` | S-parameters of state S at trim code C (0, 4 or 7), 10 to 60 GHz |
 | `sparams.png` | phase error, \|S21\|, S11 and S22 of the four states |
 | `run/` | the sign-off deck, log and run folder |
+
+Other commands:
+
+| command | what it does |
+|---|---|
+| `make yield` | 200 Verilog-A model dice at tt (or `CORNER=`), each trimmed by the product solver; prints the yield, the worst die and the draws, and writes `build/yield/CORNER/trimmed_rms_error.png` |
+| `make compression` | 28 GHz power sweep of state 0 at tt and ss_hot, printing the input 1 dB compression point |
+| `make flow` | the control logic through the stock OpenROAD flow into `build/flow` |
+| `make model` | compiles the Verilog-A model under `models/` to `build/model/*.osdi` (part of `make all`) |
+| `make pex` | extracts the drawn cells into `build/extracted/` |
+
+`make yield` runs `make pex` first, so its dice stand on the extracted SP4T
+and banks as the sign-off bench's do, and at tt with the default seed it
+prints the sign-off bench's figures (100 %, worst die 3.75 deg).
+`make compression` gave +9.25 dBm at tt and +7.57 dBm at ss_hot on a clean
+clone of 6b6691b.
 
 `make blocks` runs the design-only block benches at tt (the four networks
 alone, the gate driver, the trim bank per code and the logic's scan and
@@ -251,13 +291,27 @@ limit. `signoff/sp4t.toml`, `signoff/trim_bank.toml` and
 row, and CI runs them alongside the main configuration. Rows that are not met
 yet stand in `signoff/pending` with their reason, and CI prints that list.
 
-Two planted faults check that the checks bite. Each is a patch under
+Beside the transistor benches, the main configuration holds four commands.
+`model` makes the block runs at its corner (the extracted SP4T alone, two
+cap_cmim sizes and the bleed, each bank size at every code behind its tap
+wire), prints the parameters, and runs the whole path on the Verilog-A model
+(`models/*.va`, compiled by OpenVAF and loaded through osdi) and on the
+transistors at 28 and 39 GHz for every state at codes 0, 4 and 7. The model
+is never fitted to the whole circuit. `yield` trims 200 model dice at each
+corner, seeded from sign-off's seed. `logic` runs the self-checking bench and
+the reset test of `benches/logic/` in Icarus, and `flow` runs
+`flow/config.mk` through the stock OpenROAD flow and reads its slack and
+violations. The last two simulate no corner.
+
+Four planted faults check that the checks bite. Each is a patch under
 `tests/faults/` that sign-off applies to a copy of the project:
 
 | fault | patch | must fail |
 |---|---|---|
 | one throw's series gate resistor shorted by its Metal1 pad | `sp4t_gate_resistor_shorted.patch` | LVS of `sp4t` |
 | trim buses of states 1 and 2 swapped between the logic and the banks | `trim_buses_swapped.patch` | row `scan_word_order` |
+| the fine bank's unit capacitor enlarged from 3.2 to 3.5 um in schematic and layout, without new synthesis | `fine_bank_unit_enlarged.patch` | row `bank_code4_error` (the model's bank parameter) |
+| the decoder indexes sel with the inverted phase word | `decoder_index_inverted.patch` | row `logic_failures` |
 
 The crossings of the specification's ranges beyond the five corners are run
 outside CI with `benches/crossings.py`, and `doc/crossings.rst` keeps each
@@ -265,6 +319,7 @@ run's command and figures.
 
 ## Documents
 
+- `doc/datasheet.rst`: pins, operating conditions, characteristics, curves, the trim procedure step by step, compression and area.
 - `doc/design_review.rst`: findings of the review of the plan and what covers each.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: runs at the crossings of process, passives, supply and temperature, and of the coil tolerances.
