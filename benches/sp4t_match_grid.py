@@ -43,7 +43,7 @@ def scaled_cell(folder, series_finger_um):
 
 
 def deck(entry, cell, combos):
-    # run every coil set in one ngspice session at this corner
+    # run every coil set in one ngspice run at this corner
     loops = []
     for index, (l0, l1, lt) in enumerate(combos):
         loops += [f"alterparam l0={l0}p", f"alterparam l1={l1}p", f"alterparam lt={lt}p", "reset",

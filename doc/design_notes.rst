@@ -228,7 +228,7 @@ Bank block run through S-parameter ports
 
 Second analysis in one model deck
   The first dice decks ran a second ``.ac`` after moving the sources to
-  rf_out for S22, and every later analysis in that session took about 8 s
+  rf_out for S22, and every later analysis in that ngspice run took about 8 s
   against 0.35 s for the first. Each dice deck now runs exactly one ``.ac``
   on an even grid that holds every wanted frequency, with a second copy of
   each die driven from rf_out. 200 dice at 28 and 39 GHz fell from about

@@ -173,7 +173,9 @@ and the test or run that covers it.
      - serious against the aim
      - walk opens with state 0 from reset and takes four dwells, a larger
        step is compared once at tt, and CI is timed on two cores.
-     - README results section (two-core time and the step comparison)
+     - README results section: the step comparison, and CI with the model,
+       yield, logic and flow benches in 21.6 minutes on six cores and
+       50.5 minutes on two
    * - R17
      - ``make sparams CORNER=ss TEMP=-40`` was refused, and its files landed in
        a folder that the next run emptied.

@@ -108,7 +108,11 @@ attempts on the SP4T's match did not mend them, so those cases stand in
 6b6691b after its CI run. It ended SIGNOFF FAIL: every row held except
 `trim_reach` (4.47 deg against 10 deg at ff_hot), whose three recorded
 attempts were not yet named in its `out_of_reach` key, so the release bar
-counted it as open. The row now names them.
+counted it as open. The row now names them, and the same command on a clean
+clone of 92dcf16 ended SIGNOFF OPEN (exit 0): every row held except
+`trim_reach`, which stands as unmet with its best figure (4.47 deg at ff_hot)
+and its three attempts, and the three faults of the main configuration were
+caught. No row other than `trim_reach` is left open by the release bar.
 
 ### Run time
 
@@ -124,7 +128,10 @@ On the extracted core each walk corner took 797 to 831 s in the CI run of
 
 `.ci/run` on a clean clone of 6b6691b with an empty HOME took 21.4 minutes
 on all eight cores of this machine, of which the specification's benches
-took 15.4 minutes and the four faults 5.2 minutes. The model bench takes
+took 15.4 minutes and the four faults 5.2 minutes. On clean clones of
+92dcf16, run side by side, it took 21.6 minutes held to six cores
+(`taskset -c 2-7`) and 50.5 minutes held to the other two
+(`taskset -c 0,1`), both green with every figure equal to the 6b6691b run. The model bench takes
 about 30 s of CPU a corner, the yield bench 30 to 120 s, the logic bench
 2 s and the flow about 100 s. Before the model, yield, logic and flow
 benches were added, `.ci/run` on a clean clone of 34d2742 took 20.9
