@@ -7,7 +7,7 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 
-LEAVES := sp4t trim_bank trim_bank_fine gate_driver
+LEAVES := sp4t trim_bank trim_bank_fine gate_driver spdt
 APNS := apn_p90 apn_p45 apn_0 apn_m45
 
 .PHONY: all synth rebuilt netlists logic sparams trim trim-table blocks test signoff clean
@@ -17,10 +17,12 @@ all: netlists logic layout rebuilt
 include mk/*.mk
 
 trim:
-	$(PYTHON) -m cistap.trim $(DUT)
+	$(PYTHON) -m cistap.trim $(DUT) $(if $(BITS),--bits $(BITS))
 
+# The fresh copies that make all simulates are the tables themselves.
 trim-table: all
-	$(PYTHON) -m cistap.trim_table --out cistap/trim_table.csv
+	cp $(BUILD)/trim_table/trim_table.csv cistap/trim_table.csv
+	cp $(BUILD)/trim_table/trim_table_stage.csv cistap/trim_table_stage.csv
 
 # design-only block benches at tt: they print their figures and judge
 # nothing; sign-off judges the blocks through the benches in signoff/cistap.toml

@@ -45,3 +45,37 @@ TAP_WIRE_UM = 30.0
 # evens its match at codes 0 and 7. Trim takes out the offset this leaves at
 # reset.
 BANK_OFFSET_FF = {"apn_m45": 7.0}
+
+# 180-degree stage of the 3-bit mode
+
+# Its own aligned pair: the Type I reference and a Type II network 180 deg
+# ahead of it. At the 2-bit's delta the pair's band reaches 2.29, which still
+# covers the band at both cap corners with every coil 3 % off, and keeps the
+# relative ripple lower than a wider band at 0.02 rad would.
+STAGE_DELTA_RAD = 0.015
+STAGE_DELTA_MAX = 0.02
+
+# centre of 24.25 to 43.5 GHz, so the corners have equal room at both edges
+STAGE_CENTRE = 32.5e9
+
+# (name, offset in degrees, type, node that takes the trim bank), path 0 first
+STAGE_NETWORKS = (
+    ("apn180_p135", 135.0, "II", "cb2"),
+    ("apn180_ref", -45.0, "I", "cb1"),
+)
+
+# The reference takes the fine bank on Cb1 for the same reason as apn_m45:
+# the full-size bank at code 0 takes its S11 to about -8 dB.
+STAGE_BANK_CELLS = {
+    "apn180_p135": "trim_bank",
+    "apn180_ref": "trim_bank_fine",
+}
+STAGE_BANK_CODE4_FF = {name: BANK_CELL_CODE4_FF[cell] for name, cell in STAGE_BANK_CELLS.items()}
+
+# Neither tap takes an offset, because no shift of up to 7 fF either way
+# bettered the stage's worst return loss by more than about 0.1 dB.
+STAGE_BANK_OFFSET_FF = {}
+
+# frequency shift that the aligned band must cover beyond both band edges:
+# a cap corner moves a network by about 5 % and the coil tolerance by 1.5 %
+STAGE_BAND_MARGIN = 1.07

@@ -1,4 +1,4 @@
-"""Phase, gain and match figures of the four states"""
+"""Phase, gain and match figures of the phase states"""
 
 import itertools
 
@@ -39,14 +39,17 @@ def rms_gain_error(s21):
 def worst_rms_gain_error(s21_by_code):
     """Worst RMS gain error at each point over every choice of one code per state.
 
-    s21_by_code has shape (states, codes, points).
+    s21_by_code has shape (states, codes, points). The deviation is convex in
+    the gains, so the worst choice takes each state's highest or lowest gain,
+    and only those 2^states choices are tried.
     """
     s21_by_code = np.asarray(s21_by_code)
-    states, codes = s21_by_code.shape[:2]
+    states = s21_by_code.shape[0]
     gains = gain_db(s21_by_code)
+    extremes = np.stack([gains.min(axis=1), gains.max(axis=1)])
     worst = np.zeros(s21_by_code.shape[2:])
-    for choice in itertools.product(range(codes), repeat=states):
-        picked = gains[np.arange(states), list(choice)]
+    for choice in itertools.product(range(2), repeat=states):
+        picked = extremes[list(choice), np.arange(states)]
         worst = np.maximum(worst, np.std(picked, axis=0))
     return worst
 

@@ -13,9 +13,13 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "flow" / "config.mk"
 REPORT = ROOT / "flow" / "report.tcl"
-DESIGN = "cistap_ctrl"
+
+# design, flow configuration and default folder for each width of the phase word
+WIDTHS = {
+    2: ("cistap_ctrl", ROOT / "flow" / "config.mk", "build/flow"),
+    3: ("cistap3_ctrl", ROOT / "flow" / "config3.mk", "build/flow3"),
+}
 PLATFORM = "ihp-sg13g2"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
@@ -125,8 +129,8 @@ def read(path):
     return need(path).read_text()
 
 
-def flow_command(flow_home, work, cores, *targets):
-    return ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={cores}", *targets]
+def flow_command(flow_home, config, work, cores, *targets):
+    return ["make", "-C", str(flow_home), f"DESIGN_CONFIG={config}", f"WORK_HOME={work}", f"NUM_CORES={cores}", *targets]
 
 
 def run(command, log, what, env=None, accept=(0,)):
@@ -146,11 +150,14 @@ def klayout_python():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="route the control logic with the stock flow and report slack and violations")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/flow"))
+    parser.add_argument("--bits", type=int, choices=sorted(WIDTHS), default=2,
+                        help="phase bits: 2 for cistap_ctrl, 3 for cistap3_ctrl")
+    parser.add_argument("--folder", default=None)
     parser.add_argument("--cores", type=int, choices=(1, 2), default=1, help="threads of each flow step (NUM_CORES)")
     args = parser.parse_args(argv)
 
-    folder = Path(args.folder).resolve()
+    design, config, default_folder = WIDTHS[args.bits]
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", default_folder)).resolve()
     work = folder / "orfs"
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     try:
@@ -175,18 +182,18 @@ def main(argv=None):
         start = time.monotonic()
         for stage in STAGES:
             began = time.monotonic()
-            run(flow_command(flow_home, work, args.cores, stage), folder / f"{stage}.log", f"flow stage {stage}", env)
+            run(flow_command(flow_home, config, work, args.cores, stage), folder / f"{stage}.log", f"flow stage {stage}", env)
             print(f"{stage} done in {time.monotonic() - began:.0f} s", flush=True)
-        print(f"stock flow done in {time.monotonic() - start:.0f} s on {args.cores} core(s)", flush=True)
+        print(f"stock flow on {design} done in {time.monotonic() - start:.0f} s on {args.cores} core(s)", flush=True)
 
         # time both corners with the derate
         print("timing the routed block at slow and fast corners", flush=True)
-        run(flow_command(flow_home, work, args.cores, f"RUN_SCRIPT={REPORT}", "RUN_LOG_NAME_STEM=report", "run"),
+        run(flow_command(flow_home, config, work, args.cores, f"RUN_SCRIPT={REPORT}", "RUN_LOG_NAME_STEM=report", "run"),
             folder / "report.log", "timing report", env)
         found = parse_report(read(folder / "report.log"))
 
         # count routing violations
-        stem = Path(PLATFORM) / DESIGN / "base"
+        stem = Path(PLATFORM) / design / "base"
         found["route_drc_errors"] = parse_route(read(work / "logs" / stem / "5_2_route.json"),
                                                 read(work / "reports" / stem / "5_route_drc.rpt"))
 
@@ -197,9 +204,9 @@ def main(argv=None):
         shutil.rmtree(drc_folder, ignore_errors=True)
         gds = need(work / "results" / stem / "6_final.gds")
         run([klayout_python(), str(need(pdk_root / DRC_DECK)), f"--path={gds}", f"--run_dir={drc_folder}", "--mp=1",
-             "--run_mode=flat", "--no_density", "--antenna", f"--topcell={DESIGN}"],
+             "--run_mode=flat", "--no_density", "--antenna", f"--topcell={design}"],
             folder / "drc.log", "KLayout DRC", accept=(0, 1))
-        found["klayout_drc_errors"] = parse_drc(read(drc_folder / f"6_final_{DESIGN}_full.lyrdb"), read(folder / "drc.log"))
+        found["klayout_drc_errors"] = parse_drc(read(drc_folder / f"6_final_{design}_full.lyrdb"), read(folder / "drc.log"))
     except FlowError as problem:
         print(f"flow bench: {problem}", file=sys.stderr)
         return 1

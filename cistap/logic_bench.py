@@ -11,12 +11,23 @@ from pathlib import Path
 from .trim import scan_word
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "cistap_ctrl.sv"
+SHARED = (ROOT / "rtl" / "cistap_decode.sv", ROOT / "rtl" / "cistap_trim_chain.sv")
 BENCHES = {
     "ctrl_tb": ("checks", "failures"),
     "reset_tb": ("reset_checks", "reset_unknowns"),
 }
+BENCHES3 = {
+    "ctrl3_tb": ("checks", "failures"),
+    "reset3_tb": ("reset_checks", "reset_unknowns"),
+}
 UNEQUAL_CODES = (1, 6, 3, 5)
+UNEQUAL_CODES3 = (1, 6, 3, 5, 2, 7)
+
+# top, benches, codes of the solver word and default folder for each width
+WIDTHS = {
+    2: ("cistap_ctrl", BENCHES, UNEQUAL_CODES, "build/logic_bench"),
+    3: ("cistap3_ctrl", BENCHES3, UNEQUAL_CODES3, "build/logic_bench3"),
+}
 
 
 class BenchError(Exception):
@@ -40,11 +51,12 @@ def parse_counts(text, names):
     return found
 
 
-def simulate(name, folder, plusargs=()):
-    """Compile one bench with the RTL, run it, and return its log."""
+def simulate(name, folder, top="cistap_ctrl", plusargs=()):
+    """Compile one bench with the RTL of a top, run it, and return its log."""
     source = ROOT / "benches" / "logic" / f"{name}.sv"
     image = folder / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), str(RTL), str(source)],
+    rtl = [str(path) for path in (*SHARED, ROOT / "rtl" / f"{top}.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), *rtl, str(source)],
                               capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():
@@ -59,10 +71,13 @@ def simulate(name, folder, plusargs=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="self-checking bench and reset test of cistap_ctrl in Icarus")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic_bench"))
+    parser = argparse.ArgumentParser(description="self-checking bench and reset test of the control logic in Icarus")
+    parser.add_argument("--bits", type=int, choices=sorted(WIDTHS), default=2,
+                        help="phase bits: 2 for cistap_ctrl, 3 for cistap3_ctrl")
+    parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
-    folder = Path(args.folder)
+    top, benches, codes, default_folder = WIDTHS[args.bits]
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", default_folder))
     folder.mkdir(parents=True, exist_ok=True)
 
     found = {}
@@ -72,11 +87,11 @@ def main(argv=None):
                 raise BenchError(f"{tool} is not installed")
         version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
         print(version[0] if version else "iverilog gives no version", flush=True)
-        word = scan_word(UNEQUAL_CODES)
-        print(f"solver word {word} for codes {', '.join(map(str, UNEQUAL_CODES))}", flush=True)
-        for name, names in BENCHES.items():
-            print(f"running {name}", flush=True)
-            log = simulate(name, folder, [f"+solver_word={word}"] if name == "ctrl_tb" else [])
+        word = scan_word(codes)
+        print(f"solver word {word} for codes {', '.join(map(str, codes))}", flush=True)
+        for name, names in benches.items():
+            print(f"running {name} on {top}", flush=True)
+            log = simulate(name, folder, top, [f"+solver_word={word}"] if name.startswith("ctrl") else [])
             for line in log.splitlines():
                 if " = " not in line:
                     print(f"  {line}")

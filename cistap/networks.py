@@ -119,7 +119,9 @@ class Network:
 
     def bank(self):
         """Bank capacitance that the tap capacitor gives up."""
-        return (design.BANK_CODE4_FF[self.name] - design.BANK_OFFSET_FF.get(self.name, 0.0)) * 1e-15
+        code4 = {**design.BANK_CODE4_FF, **design.STAGE_BANK_CODE4_FF}
+        offset = {**design.BANK_OFFSET_FF, **design.STAGE_BANK_OFFSET_FF}
+        return (code4[self.name] - offset.get(self.name, 0.0)) * 1e-15
 
     def nodes(self):
         """Top nodes of Cb1 and Cb2, and the node where the tap wire starts.

@@ -251,7 +251,8 @@ def align(offsets, delta):
     delta = 0.015 rad, because a Type II band is much narrower than the
     Type I band it would be centred in. The networks are aligned on band
     edges instead. The +90 and +45 deg networks take the Q_pole at which
-    their lower edge meets that of the reference. The error of the 0 deg
+    their lower edge meets that of the reference, and so does the +135 deg
+    network of the 180-degree stage against its own. The error of the 0 deg
     network is odd, so its band reaches DC, and it takes the lowest Q_pole
     at which its upper edge meets the lowest upper edge of the other two.
     The aligned band runs from the reference's lower edge to that edge.
@@ -302,12 +303,57 @@ CAP_CORNERS = (0.9, 1.1)
 RIPPLE_MAX_DEG = 3.0
 
 
-def synthesise(delta=design.DELTA_RAD, centre=CENTRE):
+@dataclass(frozen=True)
+class Family:
+    """Networks aligned together, with their targets and banks."""
+
+    label: str
+    rows: tuple
+    delta: float
+    delta_max: float
+    centre: float
+    bank_cells: dict
+    bank_code4: dict
+    bank_offset: dict
+    ratio_min: float = None
+    centre_range: tuple = None
+    band_margin: float = None
+
+
+TWO_BIT = Family(
+    "2-bit networks",
+    design.NETWORKS,
+    design.DELTA_RAD,
+    design.DELTA_RAD,
+    CENTRE,
+    design.BANK_CELLS,
+    design.BANK_CODE4_FF,
+    design.BANK_OFFSET_FF,
+    ratio_min=design.BAND_RATIO_MIN,
+    centre_range=design.F_CENTRE_RANGE,
+)
+
+# The stage's pair is held to the band it must cover at the corners rather
+# than to the 2-bit's ratio, since it has only one Type II network.
+STAGE = Family(
+    "180-degree stage",
+    design.STAGE_NETWORKS,
+    design.STAGE_DELTA_RAD,
+    design.STAGE_DELTA_MAX,
+    design.STAGE_CENTRE,
+    design.STAGE_BANK_CELLS,
+    design.STAGE_BANK_CODE4_FF,
+    design.STAGE_BANK_OFFSET_FF,
+    band_margin=design.STAGE_BAND_MARGIN,
+)
+
+
+def synthesise(delta=design.DELTA_RAD, centre=CENTRE, family=TWO_BIT):
     """Aligned networks scaled to Z0 and the common centre."""
-    offsets = [offset for _, offset, _, _ in design.NETWORKS]
+    offsets = [offset for _, offset, _, _ in family.rows]
     solved, band = align(offsets, delta)
     omega_scale = 2 * np.pi * centre / np.sqrt(band[0] * band[1])
-    rows = {offset: (name, kind, tap) for name, offset, kind, tap in design.NETWORKS}
+    rows = {offset: (name, kind, tap) for name, offset, kind, tap in family.rows}
 
     def build(offset, approximation):
         name, kind, tap = rows[offset]
@@ -333,16 +379,18 @@ def ripple_table(nets, points=386):
     return table
 
 
-def report(delta, solved, band, omega_scale, nets, ripple):
+def report(delta, solved, band, omega_scale, nets, ripple, family=TWO_BIT):
     failures = []
     hz = omega_scale / (2 * np.pi)
     reference = next(a for a in solved.values() if a.kind == "I")
 
+    print(f"== {family.label}")
     print(f"delta {delta:.4f} rad ({np.degrees(delta):.2f} deg), order {design.ORDER}")
     print(f"tau 1 in the prototype, {1e12 / omega_scale:.2f} ps scaled")
     print("")
-    print("network  type  Q_pole   band (prototype)   centre  ratio  turning points")
-    for name, offset, kind, _ in design.NETWORKS:
+    width = max(len(name) for name, *_ in family.rows) + 1
+    print(f"{'network':{width}s} type  Q_pole   band (prototype)   centre  ratio  turning points")
+    for name, offset, kind, _ in family.rows:
         a = solved[offset]
         q = "  -   " if a.q_fixed is None else f"{a.q_fixed:.4f}"
         turns = " ".join(f"{t:.3f}" for t in a.turning_points)
@@ -350,7 +398,7 @@ def report(delta, solved, band, omega_scale, nets, ripple):
             band_text = f"{a.low_edge:6.3f} to {a.high_edge:6.3f}  {a.centre:6.3f}  {a.ratio:5.3f}"
         else:
             band_text = f"{'DC':>6s} to {a.high_edge:6.3f}  {'-':>6s}  {'-':>5s}"
-        print(f"{name:8s} {kind:4s}  {q}  {band_text}  {turns}")
+        print(f"{name:{width}s} {kind:4s}  {q}  {band_text}  {turns}")
     ratio = band[1] / band[0]
     centre = np.sqrt(band[0] * band[1]) * hz
     print("")
@@ -359,7 +407,7 @@ def report(delta, solved, band, omega_scale, nets, ripple):
         f"{band[0] * hz / 1e9:.2f} to {band[1] * hz / 1e9:.2f} GHz, centre {centre / 1e9:.2f} GHz"
     )
     print(f"reference band ratio {reference.ratio:.3f}, centre {reference.centre:.3f}")
-    for name, offset, kind, _ in design.NETWORKS:
+    for name, offset, kind, _ in family.rows:
         if kind == "II" and solved[offset].low_edge > 0:
             matched = centre_match(offset, delta, reference, solved[offset])
             if matched is not None:
@@ -369,69 +417,83 @@ def report(delta, solved, band, omega_scale, nets, ripple):
                 )
 
     print("")
-    print("network  section 1 f0 GHz  Q      k drawn  section 2 f0 GHz  Q")
+    print(f"{'network':{width}s} section 1 f0 GHz  Q      k drawn  section 2 f0 GHz  Q")
     for net in nets:
         (w01, q1), (w02, q2) = net.sections
         print(
-            f"{net.name:8s} {w01 / 2e9 / np.pi:16.2f}  {q1:.4f} {net.k:.4f}  "
+            f"{net.name:{width}s} {w01 / 2e9 / np.pi:16.2f}  {q1:.4f} {net.k:.4f}  "
             f"{w02 / 2e9 / np.pi:16.2f}  {q2:.4f}"
         )
     print("")
-    print("network  values   La1 pH  M1 pH   Ca1 fF  Cb1 fF  La2 pH  Lb2 pH  Ca2 fF  Cb2 fF")
+    print(f"{'network':{width}s} values   La1 pH  M1 pH   Ca1 fF  Cb1 fF  La2 pH  Lb2 pH  Ca2 fF  Cb2 fF")
     for net in nets:
         for label, v in (("synth", net.values), ("drawn", net.drawn())):
             print(
-                f"{net.name:8s} {label:7s} {v['La1'] * 1e12:6.1f}  {v['M1'] * 1e12:6.1f}  "
+                f"{net.name:{width}s} {label:7s} {v['La1'] * 1e12:6.1f}  {v['M1'] * 1e12:6.1f}  "
                 f"{v['Ca1'] * 1e15:6.1f}  {v['Cb1'] * 1e15:6.1f}  {v['La2'] * 1e12:6.1f}  "
                 f"{v['Lb2'] * 1e12:6.1f}  {v['Ca2'] * 1e15:6.1f}  {v['Cb2'] * 1e15:6.1f}"
             )
     print("drawn values take the bank at code 4, the tap wire and the bleed")
-    for name, cell in design.BANK_CELLS.items():
-        print(f"{name} takes {cell} at {design.BANK_CODE4_FF[name]:g} fF")
-    for name, offset in design.BANK_OFFSET_FF.items():
+    for name, cell in family.bank_cells.items():
+        print(f"{name} takes {cell} at {family.bank_code4[name]:g} fF")
+    for name, offset in family.bank_offset.items():
         print(f"{name} takes the bank {offset:g} fF below its code-4 value")
 
     print("")
-    print(f"relative ripple {BAND[0] / 1e9:.2f} to {BAND[1] / 1e9:.2f} GHz, deg, states 1 2 3 against state 0")
+    others = " ".join(str(state) for state in range(1, len(nets)))
+    print(f"relative ripple {BAND[0] / 1e9:.2f} to {BAND[1] / 1e9:.2f} GHz, deg, states {others} against state 0")
     for (model, scale), values in ripple.items():
         print(f"  {model:8s} cap x{scale:.1f}  " + "  ".join(f"{v:.2f}" for v in values))
 
-    if delta > design.DELTA_RAD:
-        failures.append(f"delta {delta} above {design.DELTA_RAD}")
-    if ratio < design.BAND_RATIO_MIN:
-        failures.append(f"aligned band ratio {ratio:.3f} below {design.BAND_RATIO_MIN}")
-    if not design.F_CENTRE_RANGE[0] <= centre <= design.F_CENTRE_RANGE[1]:
+    if delta > family.delta_max:
+        failures.append(f"delta {delta} above {family.delta_max}")
+    if family.ratio_min is not None and ratio < family.ratio_min:
+        failures.append(f"aligned band ratio {ratio:.3f} below {family.ratio_min}")
+    if family.centre_range is not None and not family.centre_range[0] <= centre <= family.centre_range[1]:
         failures.append(f"centre {centre / 1e9:.2f} GHz outside the range")
+    if family.band_margin is not None:
+        low, high = band[0] * hz * family.band_margin, band[1] * hz / family.band_margin
+        print(f"aligned band moved by the corners: {low / 1e9:.2f} to {high / 1e9:.2f} GHz")
+        if low > BAND[0] or high < BAND[1]:
+            failures.append(f"aligned band at the corners ({low / 1e9:.2f} to {high / 1e9:.2f} GHz) misses the band")
     for net in nets:
         if net.k > design.K_MAX:
             failures.append(f"{net.name}: k {net.k:.3f} above {design.K_MAX}")
     worst = max(max(v) for (model, scale), v in ripple.items() if model == "realised")
     if worst > RIPPLE_MAX_DEG:
-        failures.append(f"realised ripple {worst:.2f} deg above {RIPPLE_MAX_DEG}")
+        failures.append(f"{family.label}: realised ripple {worst:.2f} deg above {RIPPLE_MAX_DEG}")
     return failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Synthesise and align the four APNs.")
+    parser = argparse.ArgumentParser(description="Synthesise and align the APNs of both families.")
     parser.add_argument("--out", type=pathlib.Path, required=True, help="folder for the subcircuits")
-    parser.add_argument("--delta", type=float, default=design.DELTA_RAD, help="phase error bound, rad")
-    parser.add_argument("--centre", type=float, default=CENTRE, help="common centre frequency, Hz")
+    parser.add_argument("--delta", type=float, default=TWO_BIT.delta, help="phase error bound, rad")
+    parser.add_argument("--centre", type=float, default=TWO_BIT.centre, help="common centre frequency, Hz")
+    parser.add_argument("--stage-delta", type=float, default=STAGE.delta, help="the stage's bound, rad")
+    parser.add_argument("--stage-centre", type=float, default=STAGE.centre, help="the stage's centre, Hz")
     args = parser.parse_args(argv)
 
+    # solve both families before writing anything
+    runs = []
+    failures = []
     try:
-        solved, band, omega_scale, nets = synthesise(args.delta, args.centre)
-        failures = report(args.delta, solved, band, omega_scale, nets, ripple_table(nets))
+        for family, delta, centre in ((TWO_BIT, args.delta, args.centre), (STAGE, args.stage_delta, args.stage_centre)):
+            solved, band, omega_scale, nets = synthesise(delta, centre, family)
+            failures += report(delta, solved, band, omega_scale, nets, ripple_table(nets), family)
+            runs.append(nets)
+            print("")
     except (ValueError, RuntimeError) as error:
         print(f"FAIL {error}")
         return 1
 
     # write the subcircuits
-    print("")
     args.out.mkdir(parents=True, exist_ok=True)
-    for net in nets:
-        path = args.out / f"{net.name}.spice"
-        path.write_text(networks.netlist(net))
-        print(f"wrote {path}")
+    for nets in runs:
+        for net in nets:
+            path = args.out / f"{net.name}.spice"
+            path.write_text(networks.netlist(net))
+            print(f"wrote {path}")
 
     for failure in failures:
         print(f"FAIL {failure}")

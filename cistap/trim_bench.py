@@ -12,26 +12,33 @@ from . import design, figures, rfdeck, trim
 BANDS = ((24.25e9, 29.5e9), (37e9, 43.5e9))
 WIDE = (16e9, 48e9)
 
+# the 3-bit sweep keeps to the band, on a 0.25 GHz grid that holds both trim bands' edges
+BAND_SWEEP = "lin 78 24.25e9 43.5e9"
 
-def evaluate(frequency, s, codes, residual, reach, step):
+
+def evaluate(frequency, s, codes, residual, reach=None, step=None):
+    """Figures at the chosen codes; the wide band, reach and step where the 2-bit bench gives them."""
     s21 = s[:, :, 1, 0]
     inside = figures.band(frequency, design.F_LOW, design.F_HIGH)
     trimmed = np.zeros_like(inside)
     for low, high in BANDS:
         trimmed |= figures.band(frequency, low, high)
-    wide = figures.band(frequency, *WIDE)
-    found = {
-        "rms_phase_error_deg": float(np.max(figures.rms_phase_error(s21[:, trimmed]))),
-        "wide_phase_error_deg": float(np.max(np.abs(figures.phase_errors(s21[:, wide])))),
-        "reach_deg": reach,
-        "step_deg": step,
+    found = {"rms_phase_error_deg": float(np.max(figures.rms_phase_error(s21[:, trimmed])))}
+    if reach is not None:
+        wide = figures.band(frequency, *WIDE)
+        found["wide_phase_error_deg"] = float(np.max(np.abs(figures.phase_errors(s21[:, wide]))))
+        found["reach_deg"] = reach
+        found["step_deg"] = step
+    found.update({
         "insertion_loss_trimmed_db": float(np.max(-figures.gain_db(s21[:, inside]))),
         "rms_gain_error_trimmed_db": float(np.max(figures.rms_gain_error(s21[:, inside]))),
         "s11_trimmed_db": float(np.max(figures.gain_db(s[:, inside, 0, 0]))),
         "s22_trimmed_db": float(np.max(figures.gain_db(s[:, inside, 1, 1]))),
-    }
-    for state, code in enumerate(codes):
-        found[f"code_state{state}"] = code
+    })
+    # name each code by its state at two bits and by its bank at three
+    owner = "state" if len(codes) == trim.STATES else "bank"
+    for bank, code in enumerate(codes):
+        found[f"code_{owner}{bank}"] = code
     for wanted, value in zip(design.F_TRIM, residual):
         found[f"predicted_residual_{wanted / 1e9:g}ghz_deg"] = float(value)
     return found
@@ -40,24 +47,35 @@ def evaluate(frequency, s, codes, residual, reach, step):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim the simulated part and sweep it at the chosen codes")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/trim"))
+    parser.add_argument("--bits", type=rfdeck.bit_count, default=2)
     parser.add_argument("--table", default=str(trim.TABLE))
+    parser.add_argument("--stage-table", default=str(trim.STAGE_TABLE))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
-    table = trim.read_table(args.table)
+    path = rfdeck.PATHS[args.bits]
+    table = trim.read_tables(args.bits, args.table, args.stage_table)
 
-    print("simulating every state at every code at 28 and 39 GHz")
-    phases, _ = rfdeck.table(folder, design.F_TRIM)
-    reset = phases[:, trim.RESET_CODE, :]
-    own = figures.wrap(phases - reset[:, None, :])
-    reach = trim.reach(own)
-    step = float(np.max(np.abs(np.diff(own, axis=1))))
+    if args.bits == 2:
+        print("simulating every state at every code at 28 and 39 GHz")
+        phases, _ = rfdeck.table(folder, design.F_TRIM)
+        reset = phases[:, trim.RESET_CODE, :]
+        own = figures.wrap(phases - reset[:, None, :])
+        reach = trim.reach(own)
+        step = float(np.max(np.abs(np.diff(own, axis=1))))
+        sweeps, swept = "lin 201 10e9 60e9", "10 to 60 GHz"
+    else:
+        print(f"simulating the {path.states} states at code {trim.RESET_CODE} at 28 and 39 GHz")
+        phases, _ = rfdeck.table(folder, design.F_TRIM, path, codes=[trim.RESET_CODE])
+        reset = phases[:, 0, :]
+        reach = step = None
+        sweeps, swept = BAND_SWEEP, "24.25 to 43.5 GHz"
 
-    print("solving for codes with the committed table")
-    codes, residual = trim.solve(reset, table)
+    print("solving for codes with the committed table" + ("s" if args.bits == 3 else ""))
+    codes, residual = trim.solve(reset, table, args.bits)
     print(f"codes {codes}, scan word {trim.scan_word(codes)}")
 
-    print("sweeping 10 to 60 GHz at the chosen codes")
-    frequency, s = rfdeck.sweep(folder, "trimmed", codes, "lin 201 10e9 60e9")
+    print(f"sweeping {swept} at the chosen codes")
+    frequency, s = rfdeck.sweep(folder, "trimmed", codes, sweeps, path)
     for name, value in evaluate(frequency, s, codes, residual, reach, step).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

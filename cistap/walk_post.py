@@ -1,20 +1,35 @@
-"""Figures of the walk bench"""
+"""Figures of the walk benches"""
 
 import argparse
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import demod
+from . import demod, rfdeck
 from .figures import STEP_DEG, wrap
 
 CARRIER_HZ = 28e9
 TOLERANCE_DEG = 2.0
 FINAL_WINDOW = 1e-9
 RESET_CODE = 4
+
+
+@dataclass(frozen=True)
+class Walk:
+    """Phase word of each dwell, the one from reset first, and the dwell whose end gives state 0's reference."""
+    states: tuple
+    reference: int
+    banks: int
+    bits: int
+
+
+# The 2-bit walk opens with a short state 0 and reads its reference from a
+# last dwell on 0; the 3-bit walk reads it from the opening dwell.
+WALKS = {2: Walk((0, 1, 2, 3, 0), 4, 4, 2), 3: Walk((0, 4, 3), 0, 6, 3)}
 
 
 def read_columns(path):
@@ -38,12 +53,12 @@ def read_measures(path):
             for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text)}
 
 
-def reset_errors(measures, vdd, when):
+def reset_errors(measures, vdd, when, banks=4):
     """Trim bits that do not read code 4."""
     wrong = 0
-    for state in range(4):
+    for bank in range(banks):
         for bit in range(3):
-            name = f"{when}_t{state}_{bit}"
+            name = f"{when}_t{bank}_{bit}"
             if name not in measures:
                 raise ValueError(f"measure {name} is missing from the log")
             expected = (RESET_CODE >> bit) & 1
@@ -52,7 +67,7 @@ def reset_errors(measures, vdd, when):
 
 
 def edges(time, word_bits, vdd):
-    """Phase-word edges: 50 % crossings of either bit, those within 1 ns taken as one."""
+    """Phase-word edges: 50 % crossings of any bit, those within 1 ns taken as one."""
     found = sorted(t for bit in word_bits for t in demod.crossings(time, bit, vdd / 2))
     merged = []
     for moment in found:
@@ -61,14 +76,14 @@ def edges(time, word_bits, vdd):
     return merged
 
 
-def evaluate(time, output, word_bits, vdd):
+def evaluate(time, output, word_bits, vdd, walk=WALKS[2]):
     moments = edges(time, word_bits, vdd)
-    if len(moments) != 4:
-        raise ValueError(f"{len(moments)} phase-word edges found, 4 expected")
+    if len(moments) != len(walk.states) - 1:
+        raise ValueError(f"{len(moments)} phase-word edges found, {len(walk.states) - 1} expected")
     centres, degrees, amplitude = demod.phase(time, output, CARRIER_HZ)
 
-    # read the final phase of each dwell: states 1, 2, 3, then 0 again
-    ends = [*moments[1:], time[-1]]
+    # read the final phase of every dwell
+    ends = [*moments, time[-1]]
     finals, levels = [], []
     for end in ends:
         window = (centres > end - FINAL_WINDOW) & (centres <= end)
@@ -77,37 +92,42 @@ def evaluate(time, output, word_bits, vdd):
         finals.append(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(degrees[window]))))))
         levels.append(float(np.mean(amplitude[window])))
 
-    # take state 0's reference from its last dwell, since the opening after reset is short
-    reference = finals[3]
-    errors = [wrap(finals[state - 1] - reference - STEP_DEG * state) for state in range(1, 4)]
-    settles = [demod.settle_time(centres, degrees, moments[index], ends[index], finals[index], TOLERANCE_DEG)
-               for index in range(4)]
+    reference = finals[walk.reference]
+    visited = [(dwell, state) for dwell, state in enumerate(walk.states) if dwell and state]
+    errors = {state: wrap(finals[dwell] - reference - STEP_DEG * state) for dwell, state in visited}
+    settles = [demod.settle_time(centres, degrees, moments[index], ends[index + 1], finals[index + 1], TOLERANCE_DEG)
+               for index in range(len(moments))]
 
-    found = {"phase_error_deg": float(np.max(np.abs(errors))), "settle_ns": float(max(settles) * 1e9)}
-    for state in range(1, 4):
-        found[f"error_state{state}_deg"] = float(errors[state - 1])
+    found = {"phase_error_deg": float(np.max(np.abs(list(errors.values())))),
+             "settle_ns": float(max(settles) * 1e9)}
+    for state, error in errors.items():
+        found[f"error_state{state}_deg"] = float(error)
     for index, value in enumerate(settles):
         found[f"settle_edge{index + 1}_ns"] = float(value * 1e9)
-    found["output_amplitude_min_v"] = min(levels)
+    found["output_amplitude_min_v"] = min(levels[1:])
     return found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="demodulate the walk bench's output")
+    parser = argparse.ArgumentParser(description="demodulate a walk bench's output")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--bits", type=rfdeck.bit_count, default=2, help="2 for walk, 3 for walk3")
     args = parser.parse_args(argv)
+    walk = WALKS[args.bits]
     folder = Path(args.folder)
     try:
         measures = read_measures(folder / "run.log")
         for when in ("reset", "final"):
-            wrong = reset_errors(measures, args.vdd, when)
+            wrong = reset_errors(measures, args.vdd, when, walk.banks)
             print(f"{when}_code_errors = {wrong}")
             if wrong:
                 raise ValueError(f"{wrong} trim bits do not read code 4 ({when}), so no figure is taken")
         print("demodulating the 28 GHz output")
-        time, (output, phase0, phase1) = read_columns(folder / "walk_rf.txt")
-        found = evaluate(time, output, [phase0, phase1], args.vdd)
+        time, (output, *word_bits) = read_columns(folder / "walk_rf.txt")
+        if len(word_bits) != walk.bits:
+            raise ValueError(f"walk_rf.txt holds {len(word_bits)} phase-word bits, {walk.bits} expected")
+        found = evaluate(time, output, word_bits, args.vdd, walk)
     except ValueError as error:
         print(f"walk: {error}", file=sys.stderr)
         return 2

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading the requirements and the
 plan, with hand calculations on the reference networks and the kit's device
 cards; no circuit was simulated in that review. A second reading of the plan
 added the cases S1 and S2. The table keeps each finding, its severity, the fix
-and the test or run that covers it.
+and the test or run that covers it. R19 to R26 come from a reading of the
+3-bit mode's plan, again by hand and with no circuit simulated.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +191,77 @@ and the test or run that covers it.
      - minor
      - A crossing with every coil at Q = 15 held at 43.5 GHz.
      - ``doc/crossings.rst``
+   * - R19
+     - A walk of 0, 4, 7 and 3 never flips all three bits at once, so the
+       edges 011 to 100 and 111 to 000, which can pass through 000 or 111 on
+       input skew, had no settling run.
+     - serious
+     - walk3 runs state 0 from reset, then 4 (phase[2] alone) and 3 (all three
+       bits), and settle_ns is the worse of both edge kinds. The 2-bit's own
+       edges stay with walk at every corner.
+     - walk3 figures ``settle_ns`` (row ``phase_settling`` of
+       ``signoff/cistap3.toml``); the 3-bit logic bench checks sel and sel180
+       across 011 to 100 and 111 to 000
+   * - R20
+     - The loss budget of the cascade did not close against its own 18 dB row
+       once the interstage standing wave was counted (18.2 to 18.5 dB).
+     - serious
+     - SPDT on-path loss of at most 2.1 dB, the stage at 7.3 dB, and the
+       standing wave carried: 9.9 + 7.3 + 0.2 + 0.56 = 17.96 dB.
+     - rows ``insertion_loss_budget`` and ``insertion_loss_28ghz_budget`` at
+       codes 0, 4, 7 and the mixed codes; stage180 ``stage_loss_43g5_db``
+   * - R21
+     - A -14 dB stage input against a -10 dB stage output is not credible for a
+       symmetric stage, and the interstage wave of two states then takes the
+       error before trim to 22.6 deg. Equal codes in both blocks miss the
+       worst product of their reflections.
+     - serious
+     - Both stage ports at -13.3 dB over both paths and codes 0, 4, 7, the
+       SPDT alone at -17 dB, and sparams3 also runs mixed codes (the 2-bit's
+       banks at 0 with the stage's at 7, and the reverse).
+     - row ``stage_return_loss`` (stage180 bench); sparams3 rows
+       ``phase_error``, ``s11`` and ``s22`` over the mixed codes
+   * - R22
+     - The 3-bit configuration at five corners would take CI past 120 minutes
+       on two cores.
+     - serious
+     - sparams3, trim3 and stage180 at five corners, walk3 at tt, ss_cold and
+       ff_hot, idle3 at tt, each row giving its reason; walk3's dwell and step
+       compared once at tt; CI timed on two cores.
+     - README, section Run time
+   * - R23
+     - A bit-count parameter on ``cistap_ctrl`` would add ports to the 2-bit
+       netlist, so its hand-written instance and the 2-bit walk and idle
+       benches would stop.
+     - minor
+     - ``cistap3_ctrl`` is a top of its own that shares the decoder and
+       register code, and ``cistap_ctrl`` keeps its ports.
+     - the 2-bit rows ``logic_failures``, ``function`` and
+       ``scan_word_order`` and the 2-bit flow rows; the 3-bit logic bench and
+       flow
+   * - R24
+     - ``make trim`` without BITS=3 on a die of eight files trims states 0 to
+       3 only and prints a 12-bit word that the 18-bit chain misplaces.
+     - serious
+     - Without BITS=3 the command stops where ``die_s4.s2p`` exists, with
+       BITS=3 where any of the eight files is missing, and it prints the
+       word's length.
+     - ``tests/test_trim.py``: eight files without BITS, seven and four files
+       with BITS=3, each refused with the files named
+   * - R25
+     - Setting the 3-bit loss rows at 18 and 13 dB in place of 12 and 9 dB
+       would ease a limit of the specification for the eight states.
+     - serious
+     - ``signoff/cistap3.toml`` holds the specification's 12 dB and 9 dB rows
+       beside the 18 and 13 dB budget rows.
+     - rows ``insertion_loss`` and ``insertion_loss_28ghz`` of
+       ``signoff/cistap3.toml`` and their line in ``signoff/pending``
+   * - R26
+     - Swapping the stage's two states changes no phase error's size, so every
+       RF row passes while the solver moves the wrong stage bank.
+     - serious
+     - The 3-bit logic bench checks a reference model taken from the state
+       table, and the planted logic fault is this swap. trim3 drives the
+       stage's selects in their documented order.
+     - row ``logic_failures`` of ``signoff/cistap3.toml`` and the fault
+       ``tests/faults/stage_states_swapped.patch``

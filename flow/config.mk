@@ -6,7 +6,8 @@ export PLATFORM = ihp-sg13g2
 
 PROJECT_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/cistap_ctrl.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/cistap_decode.sv $(PROJECT_DIR)/rtl/cistap_trim_chain.sv \
+  $(PROJECT_DIR)/rtl/cistap_ctrl.sv
 export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,15 +1,18 @@
 # Trim bank layout
 
 # read the bank size
-proc setting {name fallback} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
+# Every size comes from mk/layout.mk, and a run without them stops, because a
+# default would draw the full-size bank under any cell name.
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "trim bank: $name is not set; draw the banks with make layout"
+        exit 1
     }
-    return $fallback
+    return $::env($name)
 }
-set cell [setting BANK_CELL trim_bank]
-set side [setting BANK_UNIT_UM 4.5]
-set fingers [setting BANK_FINGERS 10]
+set cell [setting BANK_CELL]
+set side [setting BANK_UNIT_UM]
+set fingers [setting BANK_FINGERS]
 puts "trim bank: cell $cell, cap_cmim $side x $side um, switch $fingers fingers of 4 um"
 if {$fingers % 2 != 0} {
     error "BANK_FINGERS must be even so that every switch ends on a vss stripe"

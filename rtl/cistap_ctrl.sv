@@ -14,25 +14,15 @@ module cistap_ctrl (
     output logic [2:0] trim3
 );
 
-  localparam logic [2:0] RESET_CODE = 3'b100;
-
   logic [11:0] chain;
 
   // decode phase word to one-hot path select
-  always_comb begin
-    sel = '0;
-    sel[phase] = 1'b1;
-  end
+  cistap_decode #(.BITS(2)) path_decode (.word(phase), .select(sel));
 
-  // shift trim register toward trim3[2]
-  // A scan word is written trim3[2] first and trim0[0] last, so the first bit
-  // shifted in ends in trim3[2] after twelve clocks.
-  always_ff @(posedge scan_clk or negedge rst_n) begin
-    if (!rst_n)
-      chain <= {4{RESET_CODE}};
-    else if (scan_en)
-      chain <= {chain[10:0], scan_in};
-  end
+  // hold four trim codes, trim3[2] at scan_out
+  cistap_trim_chain #(.CODES(4)) trim_register (
+      .rst_n(rst_n), .scan_clk(scan_clk), .scan_en(scan_en), .scan_in(scan_in), .chain(chain)
+  );
 
   assign {trim3, trim2, trim1, trim0} = chain;
   assign scan_out = chain[11];

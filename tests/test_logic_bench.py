@@ -1,5 +1,6 @@
 """Figures of the logic and flow benches"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -8,9 +9,13 @@ from cistap import flow_bench, logic_bench
 from cistap.flow_bench import FlowError
 from cistap.logic_bench import BenchError
 
-CASES = Path(__file__).resolve().parent / "cases" / "logic"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "logic"
 CTRL = logic_bench.BENCHES["ctrl_tb"]
 RESET = logic_bench.BENCHES["reset_tb"]
+CTRL3 = logic_bench.BENCHES3["ctrl3_tb"]
+RESET3 = logic_bench.BENCHES3["reset3_tb"]
+BENCH_FOLDER = ROOT / "benches" / "logic"
 
 
 def text(name):
@@ -26,6 +31,36 @@ def test_logic_counts_of_passing_benches(say):
 def test_logic_counts_of_a_planted_fault(say):
     say("ctrl_fault.txt, decoder index inverted")
     assert logic_bench.parse_counts(text("ctrl_fault.txt"), CTRL) == {"checks": 17347, "failures": 2631}
+
+
+def test_logic3_counts_of_passing_benches(say):
+    say("ctrl3_pass.txt and reset3_pass.txt, both clean")
+    assert logic_bench.parse_counts(text("ctrl3_pass.txt"), CTRL3) == {"checks": 36246, "failures": 0}
+    assert logic_bench.parse_counts(text("reset3_pass.txt"), RESET3) == {"reset_checks": 9403, "reset_unknowns": 0}
+
+
+def test_logic3_counts_of_the_stage_swap(say):
+    say("ctrl3_stage_swapped.txt, sel180 bits exchanged")
+    assert logic_bench.parse_counts(text("ctrl3_stage_swapped.txt"), CTRL3) == {"checks": 36246, "failures": 4158}
+
+
+def test_logic_widths_name_their_tops_benches_and_words(say):
+    for bits, (top, benches, codes, _) in logic_bench.WIDTHS.items():
+        word = logic_bench.scan_word(codes)
+        say(f"{bits} bits: {top}, {', '.join(benches)}, word {word}")
+        assert len(word) == 3 * len(codes) == 6 * bits
+        assert len(set(codes)) == len(codes)
+        for name in benches:
+            source = (BENCH_FOLDER / f"{name}.sv").read_text()
+            assert f"module {name};" in source and f"{top} dut (" in source
+    assert logic_bench.scan_word(logic_bench.WIDTHS[3][2]) == "111010101011110001"
+    assert logic_bench.scan_word(logic_bench.WIDTHS[2][2]) == "101011110001"
+
+
+def test_logic_bench_refuses_other_widths(say):
+    say("--bits 4 is refused")
+    with pytest.raises(SystemExit):
+        logic_bench.main(["--bits", "4"])
 
 
 @pytest.mark.parametrize("case, names", [
@@ -59,6 +94,34 @@ def test_flow_report_known_answer(say):
     assert found["core_area_um2"] == pytest.approx(3374.78)
     assert found["electrical_violations"] == 0
     assert found["antenna_nets"] == 0
+
+
+def test_flow_report_of_the_3_bit_logic(say):
+    found = flow_bench.parse_report(text("report3_pass.txt"))
+    say(f"report3_pass.txt: setup {found['setup_slack_ns']} ns, hold {found['hold_slack_ns']} ns")
+    assert found["setup_slack_ns"] == pytest.approx(1.4620)
+    assert found["hold_slack_ns"] == pytest.approx(0.1143)
+    assert found["hold_slack_slow_ns"] == pytest.approx(0.3475)
+    assert found["cell_count"] == 96
+    assert found["core_area_um2"] == pytest.approx(4833.56)
+
+
+@pytest.mark.parametrize("bits", sorted(flow_bench.WIDTHS))
+def test_flow_configs_name_their_design_and_sources(bits, say):
+    design, config, _ = flow_bench.WIDTHS[bits]
+    settings = config.read_text().replace("\\\n", " ")
+    say(f"{config.name}: {design}")
+    assert re.search(rf"(?m)^export DESIGN_NAME = {design}$", settings)
+    sources = re.search(r"(?m)^export VERILOG_FILES = (.*)$", settings).group(1).split()
+    assert [Path(source).name for source in sources] == ["cistap_decode.sv", "cistap_trim_chain.sv", f"{design}.sv"]
+
+    # constrain every output of the top: selects to 2 ns, the rest to the scan clock
+    sdc = (ROOT / "flow" / Path(re.search(r"(?m)^export SDC_FILE = (.*)$", settings).group(1)).name).read_text()
+    ports = re.findall(r"output\s+logic\s+(?:\[\d+:\d+\]\s+)?(\w+)", (ROOT / "rtl" / f"{design}.sv").read_text())
+    selects = [port for port in ports if port.startswith("sel")]
+    assert selects == (["sel"] if bits == 2 else ["sel", "sel180"])
+    assert all(f"{port}[*]" in sdc for port in ports if port != "scan_out")
+    assert "set_max_delay 2.0" in sdc
 
 
 def test_flow_report_worst_in_either_corner(say):

@@ -22,6 +22,12 @@ CTRL_PORTS = (
     "trim0_0 trim0_1 trim0_2 trim1_0 trim1_1 trim1_2 trim2_0 trim2_1 trim2_2 "
     "trim3_0 trim3_1 trim3_2 vdd vss"
 ).split()
+CTRL3_PORTS = (
+    "phase0 phase1 phase2 rst_n scan_clk scan_en scan_in scan_out sel0 sel1 sel2 sel3 sel180_0 sel180_1 "
+    "trim0_0 trim0_1 trim0_2 trim1_0 trim1_1 trim1_2 trim2_0 trim2_1 trim2_2 "
+    "trim3_0 trim3_1 trim3_2 trim4_0 trim4_1 trim4_2 trim5_0 trim5_1 trim5_2 vdd vss"
+).split()
+MACROS = {"cistap_ctrl": ("cistap.spice", CTRL_PORTS), "cistap3_ctrl": ("cistap3.spice", CTRL3_PORTS)}
 
 
 def kit_pins(path):
@@ -134,20 +140,50 @@ def test_kit_pin_order_known(kit):
     assert kit["sg13g2_tiehi"] == ["L_HI", "VDD", "VSS"]
 
 
-def test_ctrl_netlist(kit):
-    spice = BUILD / "cistap_ctrl.spice"
-    verilog = BUILD / "cistap_ctrl.v"
+@pytest.mark.parametrize("top", sorted(MACROS))
+def test_ctrl_netlist(kit, top):
+    spice = BUILD / f"{top}.spice"
+    verilog = BUILD / f"{top}.v"
     print(f"checking {spice} against {verilog}")
     assert spice.is_file() and verilog.is_file(), "run make logic first"
     assert "generated" in spice.read_text().lower()
 
     ports, elements = spice_cells(spice)
-    assert ports == CTRL_PORTS
+    assert ports == MACROS[top][1]
     assert "'b" not in verilog.read_text(), "constant left without a tie cell"
     problems = pin_problems(spice, verilog, kit)
     print(f"{len(elements)} cells, {len(problems)} problems")
     assert not problems, "\n".join(problems)
     assert len(elements) == len(verilog_cells(verilog))
+
+
+def macro_instance(path, cell):
+    """Nodes of the one instance of cell in a hand-written macro."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = [line.split()[1:-1] for line in text.splitlines() if line.split() and line.split()[-1] == cell
+             and line.split()[0].upper().startswith("X")]
+    assert len(found) == 1, f"{path}: {len(found)} instances of {cell}"
+    return found[0]
+
+
+@pytest.mark.parametrize("top", sorted(MACROS))
+def test_macro_connects_every_port_in_order(top):
+    macro, ports = MACROS[top]
+    print(f"checking the {top} instance in circuits/{macro}")
+    nodes = macro_instance(ROOT / "circuits" / macro, top)
+    assert len(nodes) == len(ports)
+    for port, net in zip(ports, nodes):
+        assert net == re.sub(r"^trim", "t", port), f"{top} port {port} on {net}"
+
+
+def test_macro_order_check_catches_a_swap(tmp_path):
+    print("checking a copy of cistap3.spice with sel180_0 and sel180_1 exchanged")
+    text = (ROOT / "circuits" / "cistap3.spice").read_text()
+    swapped = text.replace("sel180_0 sel180_1\n+ t0_0", "sel180_1 sel180_0\n+ t0_0", 1)
+    assert swapped != text
+    (tmp_path / "cistap3.spice").write_text(swapped)
+    nodes = macro_instance(tmp_path / "cistap3.spice", "cistap3_ctrl")
+    assert [net for port, net in zip(CTRL3_PORTS, nodes) if net != re.sub(r"^trim", "t", port)] == ["sel180_1", "sel180_0"]
 
 
 def test_writer_on_case(kit, tmp_path):

@@ -1,4 +1,7 @@
-"""Figures of the sparams and idle benches"""
+"""Figures of the sparams, sparams3 and idle benches"""
+
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,21 +12,21 @@ from cistap.trim import scan_word
 GRID = np.arange(10e9, 60.01e9, 0.25e9)
 
 
-def write_state(folder, state, code, loss_db, s11_db, error_deg=0.0):
+def write_state(folder, state, name, loss_db, s11_db, error_deg=0.0):
     s21 = 10 ** (-loss_db / 20) * np.exp(-1j * (2 * np.pi * GRID * 20e-12 + np.radians(90 - 45 * state + error_deg)))
     s11 = 10 ** (s11_db / 20)
     lines = ["# Hz S RI R 50"]
     for frequency, value in zip(GRID, s21):
         lines.append(f"{frequency:.6e} {s11:.6e} 0 {value.real:.6e} {value.imag:.6e} "
                      f"{value.real:.6e} {value.imag:.6e} {s11 / 2:.6e} 0")
-    (folder / f"sp_c{code}_s{state}.s2p").write_text("\n".join(lines) + "\n")
+    (folder / f"sp_{name}_s{state}.s2p").write_text("\n".join(lines) + "\n")
 
 
 def make_set(folder, errors=(0, 0, 0, 0)):
     losses = {0: [6.0, 6.2, 6.4, 6.6], 4: [6.1, 6.1, 6.5, 6.5], 7: [6.3, 6.0, 6.8, 6.4]}
     for code, row in losses.items():
         for state in range(4):
-            write_state(folder, state, code, row[state], -12.0 + (code == 7) * 2.0, errors[state])
+            write_state(folder, state, f"c{code}", row[state], -12.0 + (code == 7) * 2.0, errors[state])
     return losses
 
 
@@ -49,6 +52,55 @@ def test_sparams_missing_state_fails(tmp_path, capsys):
     print("one file gone")
     assert sparams_post.main([str(tmp_path)]) == 2
     assert "sp_c7_s3.s2p" in capsys.readouterr().err
+
+
+def make_set3(folder, errors, mixed_error=(0, 0.0)):
+    """Eight states in every 3-bit code set, errors at code 4 and one state off in the set m7_0."""
+    for name in sparams_post.LAYOUTS[3].sets:
+        for state in range(8):
+            error = errors[state] if name == "c4" else 0.0
+            if name == "m7_0" and state == mixed_error[0]:
+                error = mixed_error[1]
+            write_state(folder, state, name, 12.0 + 0.1 * state, -12.0, error)
+
+
+def figures_of(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("errors", [(0, 0, 0, 0, 3.0, 0, 0, -7.0), (0, 0, 0, 0, -7.0, 0, 0, 3.0)])
+def test_sparams3_phase_error_of_eight_states(errors, tmp_path, capsys, say):
+    say(f"eight states at code 4 off by {errors}, state 4 taken across 180 deg")
+    make_set3(tmp_path, errors)
+    assert sparams_post.main([str(tmp_path), "--bits", "3"]) == 0
+    found = figures_of(capsys.readouterr().out)
+    assert found["phase_error_deg"] == pytest.approx(7.0, abs=1e-3)
+    assert found["rms_phase_error_reset_deg"] == pytest.approx(np.sqrt((3.0 ** 2 + 7.0 ** 2) / 8), abs=1e-3)
+    assert found["insertion_loss_db"] == pytest.approx(12.7, abs=1e-3)
+
+
+def test_sparams3_phase_error_counts_the_mixed_codes(tmp_path, capsys, say):
+    say("code 4 right, state 6 off by -9 deg with the 2-bit banks at 7 and the stage's at 0")
+    make_set3(tmp_path, (0,) * 8, mixed_error=(6, -9.0))
+    assert sparams_post.main([str(tmp_path), "--bits", "3"]) == 0
+    found = figures_of(capsys.readouterr().out)
+    assert found["phase_error_deg"] == pytest.approx(9.0, abs=1e-3)
+    assert found["rms_phase_error_reset_deg"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_sparams3_missing_mixed_file_fails(tmp_path, capsys, say):
+    make_set3(tmp_path, (0,) * 8)
+    (tmp_path / "sp_m0_7_s5.s2p").unlink()
+    say("one mixed-code file gone")
+    assert sparams_post.main([str(tmp_path), "--bits", "3"]) == 2
+    assert "sp_m0_7_s5.s2p" in capsys.readouterr().err
+
+
+def test_sparams_refuses_other_bit_counts(tmp_path, capsys):
+    make_set(tmp_path)
+    with pytest.raises(SystemExit):
+        sparams_post.main([str(tmp_path), "--bits", "4"])
+    assert "BITS=4 is not 2 or 3" in capsys.readouterr().err
 
 
 def idle_log(folder, banks=idle_post.LOADED_CODES, word=None):
@@ -106,3 +158,65 @@ def test_idle_missing_value_fails(tmp_path, capsys, say, missing):
     (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith(missing)))
     assert idle_post.main([str(tmp_path), "--vdd", "1.2"]) == 2
     assert missing in capsys.readouterr().err
+
+
+IDLE3_CASES = Path(__file__).resolve().parent / "cases" / "idle3"
+
+
+def idle3_case(folder, case):
+    """Copy an idle3 measure excerpt into folder as the post's run.log."""
+    (folder / "run.log").write_text((IDLE3_CASES / f"{case}.txt").read_text())
+    return folder
+
+
+def idle3_figures(folder, capsys):
+    assert idle_post.main([str(folder), "--vdd", "1.2", "--bits", "3"]) == 0
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def test_idle3_word_as_simulated(tmp_path, capsys, say):
+    say("idle3 at tt: every bit as loaded, worst current after the all-zero load")
+    found = idle3_figures(idle3_case(tmp_path, "clean"), capsys)
+    assert found == pytest.approx({"supply_current_ua": 0.08193, "bank_bit_errors": 0,
+                                   "scan_out_bit_errors": 0, "word_bit_errors": 0}, abs=1e-5)
+
+
+def test_idle3_counts_a_wrong_stage_bank_bit(tmp_path, capsys, say):
+    say("bank 4 (the stage's first) reads bit 1 low: code 0 in place of 2")
+    found = idle3_figures(idle3_case(tmp_path, "bank_bit"), capsys)
+    assert (found["bank_bit_errors"], found["scan_out_bit_errors"], found["word_bit_errors"]) == (1, 0, 1)
+
+
+def test_idle3_counts_a_wrong_scan_out_bit(tmp_path, capsys, say):
+    say("the fifth bit shifted out (trim4[1]) reads low")
+    found = idle3_figures(idle3_case(tmp_path, "scan_out_bit"), capsys)
+    assert (found["bank_bit_errors"], found["scan_out_bit_errors"], found["word_bit_errors"]) == (0, 1, 1)
+
+
+@pytest.mark.parametrize("worst", idle_post.WINDOWS)
+def test_idle3_takes_the_worst_window(tmp_path, capsys, say, worst):
+    text = (IDLE3_CASES / "clean.txt").read_text()
+    currents = {window: -(40 + 10 * index) * 1e-9 for index, window in enumerate(idle_post.WINDOWS)}
+    currents[worst] = -0.25e-6
+    for window, value in currents.items():
+        text = re.sub(rf"(?m)^current_{window}\s*=\s*\S+", f"current_{window} = {value:.6e}", text)
+    (tmp_path / "run.log").write_text(text)
+    say(f"{worst} draws 0.25 uA, the others 0.04 to 0.07 uA")
+    assert idle3_figures(tmp_path, capsys)["supply_current_ua"] == pytest.approx(0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("missing", ["current_ones", "bank5_b2_n", "scan_out_18"])
+def test_idle3_missing_value_fails(tmp_path, capsys, say, missing):
+    say(f"{missing} is not in the 3-bit log")
+    text = (IDLE3_CASES / "clean.txt").read_text()
+    (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith(missing)))
+    assert idle_post.main([str(tmp_path), "--vdd", "1.2", "--bits", "3"]) == 2
+    assert missing in capsys.readouterr().err
+
+
+def test_idle3_refuses_a_2_bit_log(tmp_path, capsys, say):
+    say("a 2-bit idle log read at three bits")
+    idle_log(tmp_path)
+    assert idle_post.main([str(tmp_path), "--vdd", "1.2", "--bits", "3"]) == 2
+    assert "current_reset" in capsys.readouterr().err

@@ -67,8 +67,17 @@ def table_misfits(values):
     return misfits
 
 
+@pytest.fixture(scope="module")
+def stage_run():
+    return synth.synthesise(design.STAGE_DELTA_RAD, design.STAGE_CENTRE, synth.STAGE)
+
+
 def test_unit_magnitude(design_run, say):
-    solved, _, omega_scale, nets = design_run
+    unit_magnitude(design_run, say)
+
+
+def unit_magnitude(run, say):
+    solved, _, omega_scale, nets = run
     for net in nets:
         approximation = solved[net.offset]
         w = np.linspace(0.2, 12.0, 400)
@@ -86,7 +95,11 @@ def test_unit_magnitude(design_run, say):
 
 
 def test_equiripple(design_run, say):
-    solved, _, _, _ = design_run
+    equiripple(design_run, say)
+
+
+def equiripple(run, say):
+    solved, _, _, _ = run
     for offset, a in solved.items():
         expected = design.ORDER if a.kind == "I" else design.ORDER - 1
         assert a.turning_points.size == expected
@@ -222,7 +235,11 @@ def parse_subckt(text):
 
 
 def test_generated_subcircuits(design_run, say):
-    _, _, _, nets = design_run
+    generated_subcircuits(design_run, say)
+
+
+def generated_subcircuits(run, say):
+    _, _, _, nets = run
     for net in nets:
         path = ROOT / "circuits" / f"{net.name}.spice"
         assert path.exists(), f"{path} missing, run make synth"
@@ -278,3 +295,83 @@ def test_bank_cells_on_taps(say):
     # a swapped bank cell must be caught
     swapped = text.replace("tap3 t3_0 t3_1 t3_2 vdd vss trim_bank_fine", "tap3 t3_0 t3_1 t3_2 vdd vss trim_bank")
     assert dict(re.findall(r"^Xbank(\d) tap\1 (?:\S+ ){5}(\w+)$", swapped, re.M))["3"] != design.BANK_CELLS["apn_m45"]
+
+
+# 180-degree stage
+
+
+def test_stage_unit_magnitude(stage_run, say):
+    unit_magnitude(stage_run, say)
+
+
+def test_stage_equiripple(stage_run, say):
+    equiripple(stage_run, say)
+
+
+def edges_meet(reference, network):
+    return abs(network.low_edge / reference.low_edge - 1.0) < 1e-6
+
+
+def test_stage_band_edges(stage_run, say):
+    solved, band, omega_scale, nets = stage_run
+    reference, network = solved[-45.0], solved[135.0]
+    assert reference.kind == "I" and network.kind == "II"
+    assert edges_meet(reference, network)
+    assert network.high_edge < reference.high_edge
+    assert band == pytest.approx((reference.low_edge, network.high_edge))
+    hz = omega_scale / (2 * np.pi)
+    say(
+        f"lower edges {reference.low_edge:.4f} and {network.low_edge:.4f}, "
+        f"band {band[0] * hz / 1e9:.2f} to {band[1] * hz / 1e9:.2f} GHz, Q_pole {network.q_fixed:.4f}"
+    )
+
+    # targets of the pair
+    assert max(a.delta for a in solved.values()) <= design.STAGE_DELTA_MAX
+    assert network.q_fixed >= synth.Q_MIN
+    for net in nets:
+        assert 0 < net.k <= design.K_MAX
+    assert band[0] * hz * design.STAGE_BAND_MARGIN <= design.F_LOW
+    assert band[1] * hz / design.STAGE_BAND_MARGIN >= design.F_HIGH
+
+    # a Q_pole off by 0.02 either way moves the lower edge off the reference's
+    for q in (network.q_fixed - 0.02, network.q_fixed + 0.02):
+        moved = synth.herrmann(network.phi, network.delta, q, start=network, steps=2)
+        assert not edges_meet(reference, moved)
+        say(f"Q_pole {q:.4f}: lower edge {moved.low_edge:.4f}, caught")
+
+
+def test_stage_ripple_cap_corners(stage_run, say):
+    _, _, _, nets = stage_run
+    assert [net.name for net in nets] == [name for name, *_ in design.STAGE_NETWORKS]
+    freq = np.linspace(design.F_LOW, design.F_HIGH, 386)
+    for scale in synth.CAP_CORNERS:
+        ripple = networks.relative_ripple(nets, freq, realised=True, cap_scale=scale)
+        say(f"cap x{scale}: realised ripple of apn180_ref against apn180_p135 {ripple[0]:.2f} deg")
+        assert len(ripple) == 1 and ripple[0] <= synth.RIPPLE_MAX_DEG
+
+    # the two paths are 180 deg apart at the band centre
+    s21 = [networks.sparams(networks.branches(net), [design.STAGE_CENTRE])["S21"][0] for net in nets]
+    step = np.degrees(np.angle(s21[1] / s21[0]))
+    say(f"apn180_ref against apn180_p135 at {design.STAGE_CENTRE / 1e9:g} GHz: {step:.1f} deg")
+    assert abs(abs(step) - 180.0) < 5.0
+
+
+def test_stage_generated_subcircuits(stage_run, say):
+    generated_subcircuits(stage_run, say)
+
+
+def test_stage_bank_cells_on_taps(say):
+    text = (ROOT / "circuits" / "stage180_rf.spice").read_text()
+    placed = dict(re.findall(r"^Xbank(\d) tap\1 (?:\S+ ){5}(\w+)$", text, re.M))
+    networks_placed = dict(re.findall(r"^Xapn(\d) \S+ \S+ tap\1 \S+ (\w+)$", text, re.M))
+    assert len(placed) == 2 and len(networks_placed) == 2, f"banks {placed}, networks {networks_placed}"
+    for index, (name, *_) in enumerate(design.STAGE_NETWORKS):
+        assert networks_placed[str(index)] == name, f"path {index} holds {networks_placed[str(index)]}"
+        assert placed[str(index)] == design.STAGE_BANK_CELLS[name], f"tap{index} of {name} holds {placed[str(index)]}"
+        say(f"path {index}: {name}, tap{index} holds {placed[str(index)]}")
+
+    # swapped bank cells must be caught
+    swapped = text.replace("vss trim_bank_fine", "vss trim_bank_x").replace("vss trim_bank\n", "vss trim_bank_fine\n")
+    swapped = swapped.replace("trim_bank_x", "trim_bank")
+    found = dict(re.findall(r"^Xbank(\d) tap\1 (?:\S+ ){5}(\w+)$", swapped, re.M))
+    assert found != placed

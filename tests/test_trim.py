@@ -1,11 +1,16 @@
 """Trim solver"""
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cistap import design, trim
+from cistap import design, figures, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "touchstone"
 
 SLOPES = np.array([[2.6, 2.9], [2.4, 2.8], [2.5, 3.0], [2.7, 2.6]])
 
@@ -57,20 +62,27 @@ def test_reach_least_over_states():
     assert least < table[1, :, 0].max() - table[0, :, 0].min() + 1e-9
 
 
-def write_case(folder, offsets, table):
+def table_text(table, banks=range(4)):
     lines = ["# synthetic table", "state,code,frequency_hz,phase_deg,gain_db"]
-    for state in range(4):
+    for row, bank in enumerate(banks):
         for code in range(8):
             for index, frequency in enumerate(design.F_TRIM):
-                lines.append(f"{state},{code},{frequency:.6g},{table[state, code, index]:.4f},0")
-    (folder / "table.csv").write_text("\n".join(lines) + "\n")
-    phases = measured(offsets)
-    for state in range(4):
+                lines.append(f"{bank},{code},{frequency:.6g},{table[row, code, index]:.4f},0")
+    return "\n".join(lines) + "\n"
+
+
+def write_die(folder, phases):
+    for state, row in enumerate(phases):
         records = []
         for index, frequency in enumerate(design.F_TRIM):
-            value = 0.3 * np.exp(1j * np.radians(phases[state, index]))
+            value = 0.3 * np.exp(1j * np.radians(row[index]))
             records.append(f"{frequency:.6e} 0.1 0 {value.real:.6e} {value.imag:.6e} {value.real:.6e} {value.imag:.6e} 0.1 0")
         (folder / f"die_s{state}.s2p").write_text("# Hz S RI R 50\n" + "\n".join(records) + "\n")
+
+
+def write_case(folder, offsets, table):
+    (folder / "table.csv").write_text(table_text(table))
+    write_die(folder, measured(offsets))
 
 
 def test_command_prints_codes(tmp_path, capsys):
@@ -97,3 +109,107 @@ def test_garbled_table_fails(tmp_path):
     (tmp_path / "short.csv").write_text("state,code,frequency_hz,phase_deg\n0,0,2.8e10,1.0\n")
     with pytest.raises(ValueError, match="lacks"):
         trim.read_table(tmp_path / "short.csv")
+
+
+# three bits: the 2-bit banks above, then the stage's banks 4 and 5
+
+
+def stage_table(bend4=(0.05, -0.03), bend5=0.0):
+    """Six banks. The stage banks step 2 deg a code, so code 0 moves its path by exactly 8 deg.
+
+    Bank 4 bends in a way that vanishes at codes 0 and 4; bend5 adds to bank 5 at code 0 alone.
+    """
+    codes = np.arange(8) - 4
+    bank4 = -2.0 * codes[:, None] + np.array(bend4) * (codes * (codes + 4))[:, None]
+    bank5 = -2.0 * codes[:, None] + np.zeros(2)
+    bank5[0] += bend5
+    return np.concatenate([synthetic_table(), bank4[None], bank5[None]])
+
+
+def measured3(table, codes):
+    """Reset-code phases of a die that the codes trim exactly: minus the table's change on each state's banks."""
+    ideal = np.array([[-90.0 + 45 * state] * 2 for state in range(8)])
+    change = np.array([table[state % 4, codes[state % 4]] + table[4 + state // 4, codes[4 + state // 4]]
+                       for state in range(8)])
+    return ideal - change
+
+
+@pytest.mark.parametrize("planted", [(4, 6, 2, 5, 4, 0), (4, 5, 2, 6, 0, 4)])
+def test_three_bits_recover_planted_offsets(planted, say):
+    table = stage_table()
+    phases = measured3(table, planted)
+    errors = figures.wrap(phases - phases[:1] - 45 * np.arange(8)[:, None])
+    say(f"codes {planted} undo state errors {errors[:, 0].round(2)} deg at 28 GHz")
+    assert np.allclose(np.abs(errors[4:] - errors[:4]), 8.0)
+    assert len(set(np.abs(errors[1:4, 0]).round(3))) == 3
+    codes, residual = trim.solve(phases, table, bits=3)
+    say(f"solved {codes}, residual {residual.round(4)} deg")
+    assert codes == planted
+    assert np.all(residual < 0.01)
+
+
+@pytest.mark.parametrize("bend5, expected", [(0.1, "near"), (0.2, "exact")])
+def test_three_bits_prefer_stage_codes_near_reset(bend5, expected, say):
+    # The die needs the stage's paths 4 deg apart: stage codes 2 and 0 do it
+    # exactly, and any pair two codes apart and nearer 4 misses by bend5 on
+    # states 4 to 7, which is 0.71 bend5 RMS.
+    table = stage_table((0.0, 0.0), bend5)
+    planted = (4, 4, 4, 4, 2, 0)
+    codes, residual = trim.solve(measured3(table, planted), table, bits=3)
+    distance = abs(codes[4] - 4) + abs(codes[5] - 4)
+    say(f"bank 5 at code 0 off by {bend5} deg: stage codes {codes[4:]}, residual {residual.round(3)} deg")
+    assert codes[:4] == (4, 4, 4, 4) and codes[4] - codes[5] == 2
+    if expected == "near":
+        assert distance == 2 and np.all(np.abs(residual - 0.0707) < 0.002)
+    else:
+        assert codes[4:] == (2, 0) and np.all(residual < 0.01)
+
+
+def test_three_bit_word_is_eighteen_bits(say):
+    say("codes 1, 6, 3, 5, 2, 7 shift in as trim5[2] first")
+    assert trim.scan_word((1, 6, 3, 5, 2, 7)) == "111010101011110001"
+
+
+def test_solver_refuses_a_table_of_the_other_size():
+    with pytest.raises(ValueError, match="3 bits take 8 states and 6 banks"):
+        trim.solve(measured([0.0, 0.0, 0.0, 0.0]), synthetic_table(), bits=3)
+
+
+def make_trim(*arguments):
+    if shutil.which("make") is None:
+        pytest.fail("make is not installed")
+    return subprocess.run(["make", "-s", "trim", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("stem, bits, named", [
+    ("die3_unequal", None, "die3_unequal_s4.s2p, die3_unequal_s5.s2p, die3_unequal_s6.s2p, die3_unequal_s7.s2p exist"),
+    ("die3_unequal", "2", "so this is a 3-bit die: trim it with BITS=3"),
+    ("die3_missing", "3", "and die3_missing_s7.s2p is missing"),
+    ("die_good", "3", "die_good_s4.s2p, die_good_s5.s2p, die_good_s6.s2p, die_good_s7.s2p are missing"),
+])
+def test_make_trim_refuses_a_die_of_the_other_size(stem, bits, named, say):
+    arguments = [f"DUT={CASES / stem}.s2p"] + ([f"BITS={bits}"] if bits else [])
+    say(f"make trim {' '.join(arguments[1:]) or '(no BITS)'} on {stem}")
+    done = make_trim(*arguments)
+    assert done.returncode != 0
+    assert named in done.stderr and "scan word" not in done.stdout
+
+
+def test_make_trim_refuses_other_bit_counts(say):
+    say("BITS=4 is refused")
+    done = make_trim(f"DUT={CASES / 'die_good'}.s2p", "BITS=4")
+    assert done.returncode != 0 and "BITS=4 is not 2 or 3" in done.stderr
+
+
+def test_three_bit_command_says_out_of_range(tmp_path, capsys, say):
+    table = stage_table()
+    phases = measured3(table, (4, 4, 4, 4, 4, 4))
+    phases[4:] += 30.0
+    write_die(tmp_path, phases)
+    (tmp_path / "stage.csv").write_text(table_text(table[4:], banks=(4, 5)))
+    (tmp_path / "table.csv").write_text(table_text(table[:4]))
+    say("3-bit die with its stage 30 deg off")
+    assert trim.main([str(tmp_path / "die.s2p"), "--bits", "3", "--table", str(tmp_path / "table.csv"),
+                      "--stage-table", str(tmp_path / "stage.csv")]) == 1
+    captured = capsys.readouterr()
+    assert "out of trim range" in captured.err and "(18 bits)" in captured.out

@@ -4,12 +4,16 @@ import re
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from cistap import idle_post, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 DIE = ROOT / "tests" / "cases" / "touchstone" / "die_unequal.s2p"
+DIE3 = ROOT / "tests" / "cases" / "touchstone" / "die3_unequal.s2p"
 IDLE = ROOT / "benches" / "idle.sp"
+IDLE3 = ROOT / "benches" / "idle3.sp"
+CIRCUITS = ROOT / "circuits"
 SCALES = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
@@ -24,7 +28,7 @@ def number(word):
 def pwl(text, source):
     """Times and levels of a PWL source, with vdd as 1."""
     match = re.search(rf"(?mi)^{source}\s+\S+\s+\S+\s+PWL\(([^)]*)\)", text)
-    assert match, f"{source} has no PWL in {IDLE.name}"
+    assert match, f"{source} has no PWL"
     values = [number(word) for word in match.group(1).split()]
     return np.array(values[0::2]), np.array(values[1::2])
 
@@ -75,3 +79,140 @@ def test_trim_command_prints_the_loaded_word(capsys, say):
     say("make trim on the unequal die prints the word the idle bench loads")
     assert trim.main([str(DIE)]) == 0
     assert f"scan word (trim3[2] first): {trim.scan_word(idle_post.LOADED_CODES)}" in capsys.readouterr().out
+
+
+def deck_text(path):
+    return re.sub(r"\n\+", " ", path.read_text())
+
+
+def measure_times(text, kind):
+    """Moments of the find measures of one kind (scan_out or a bank bit), by name."""
+    return {name: number(moment) for name, moment in
+            re.findall(rf"(?m)^\.meas tran ({kind}\w*) find v\([^)]*\) at=(\S+)", text)}
+
+
+def test_trim_command_prints_the_idle3_word(capsys, say):
+    say(f"make trim BITS=3 on {DIE3.name} prints the word that idle3 loads")
+    assert trim.main([str(DIE3), "--bits", "3"]) == 0
+    out = capsys.readouterr().out
+    assert f"scan word (trim5[2] first): {trim.scan_word(idle_post.LOADED_CODES3)} (18 bits)" in out
+
+
+def test_idle3_loads_the_18_bit_word(say):
+    text = deck_text(IDLE3)
+    bursts = scan_bursts(text)
+    say(f"{IDLE3.name}: {len(bursts)} scan bursts of {[len(burst) for burst in bursts]} clocks")
+    assert [len(burst) for burst in bursts] == [18, 18, 18, 18]
+    words = ["".join(bit for _, bit in burst) for burst in bursts]
+    assert words[0] == "0" * 18 and words[1] == "1" * 18
+    assert words[2] == trim.scan_word(idle_post.LOADED_CODES3) == "111010101011110001"
+    assert words[3] == "0" * 18
+
+    # check that scan_out is read just before each read-back edge, in order
+    samples = measure_times(text, "scan_out")
+    edges = [moment for moment, _ in bursts[3]]
+    say("scan_out sampled before each of the eighteen read-back edges")
+    assert sorted(samples) == [f"scan_out_{index:02d}" for index in range(1, 19)]
+    assert all(0 < edges[index - 1] - samples[f"scan_out_{index:02d}"] <= 2e-9 for index in range(1, 19))
+
+
+def test_idle3_keeps_the_windows_of_idle(say):
+    text = deck_text(IDLE3)
+    bursts = scan_bursts(text)
+    enable_time, enable = pwl(text, "Ven")
+    rises = [enable_time[i + 1] for i in range(len(enable) - 1) if enable[i] < 0.5 <= enable[i + 1]]
+    falls = [enable_time[i + 1] for i in range(len(enable) - 1) if enable[i] >= 0.5 > enable[i + 1]]
+    windows = {name: (number(start), number(stop)) for name, start, stop in
+               re.findall(r"(?m)^\.meas tran current_(\w+) avg i\(Vdd\) from=(\S+) to=(\S+)", text)}
+    say(f"current windows {sorted(windows)}")
+    assert sorted(windows) == sorted(idle_post.WINDOWS)
+
+    # each window follows a load by 500 ns and ends 100 ns of averaging before the next enable
+    loads_end = [0.0] + falls[:3]
+    for name, end, next_rise in zip(("reset", "zeros", "ones", "word"), loads_end, rises):
+        start, stop = windows[name]
+        assert stop - start == pytest.approx(100e-9)
+        assert stop < next_rise <= end + 500e-9 + 1e-12
+        if name != "reset":
+            assert next_rise - end == pytest.approx(495e-9, abs=1e-12)
+
+    # clock rises 10 ns into each bit and data moves only while it is low
+    clock_time, clock = pwl(text, "Vclk")
+    data_time, data = pwl(text, "Vdata")
+    moves = [data_time[i] for i in range(len(data) - 1) if data[i] != data[i + 1]]
+    for moment in moves:
+        assert np.interp(moment, clock_time, clock) < 0.5 and np.interp(moment + 0.1e-9, clock_time, clock) < 0.5
+    for burst, rise in zip(bursts, rises):
+        assert burst[0][0] - rise == pytest.approx(15e-9, abs=0.2e-9)
+
+    # read the banks after the word has settled, inside its window
+    banks = measure_times(text, "bank")
+    assert len(banks) == 18 and set(banks.values()) == {banks["bank0_b0_n"]}
+    assert windows["word"][0] < banks["bank0_b0_n"] < windows["word"][1]
+
+
+def subcircuits(*paths):
+    """Instances of every .subckt in these files: {subckt: (ports, {instance: (nodes, cell)})}."""
+    found = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", path.read_text())
+        name = None
+        for line in text.splitlines():
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            if fields[0].lower() == ".subckt":
+                name = fields[1]
+                found[name] = ([field for field in fields[2:] if "=" not in field], {})
+            elif fields[0].lower() == ".ends":
+                name = None
+            elif name and fields[0][0] in "Xx":
+                nodes = [field for field in fields[1:] if "=" not in field]
+                found[name][1][fields[0].lower()] = (nodes[:-1], nodes[-1])
+    return found
+
+
+def bank_input(cells, probe):
+    """Macro port that drives the bank input behind a probe such as xdut.xrf.xfine.xbank0.b2_n."""
+    path = probe.split(".")
+    assert path[0] == "xdut" and path[-1] in ("b0_n", "b1_n", "b2_n"), probe
+    levels, cell = [], "cistap3"
+    for instance in path[1:-1]:
+        nodes, child = cells[cell][1][instance]
+        levels.append((nodes, child))
+        cell = child
+    assert cell in ("trim_bank", "trim_bank_fine"), f"{probe} ends in {cell}"
+
+    # follow the bank's bit pin up to the macro's ports
+    nodes, bank = levels[-1]
+    net = nodes[cells[bank][0].index(path[-1][:2])]
+    for nodes, child in reversed(levels[:-1]):
+        net = nodes[cells[child][0].index(net)]
+    return net
+
+
+def test_idle3_probes_every_bank_at_its_own_bits(say):
+    cells = subcircuits(CIRCUITS / "cistap3.spice", CIRCUITS / "cistap3_rf.spice", CIRCUITS / "cistap_rf.spice",
+                        CIRCUITS / "stage180_rf.spice")
+    cells["trim_bank"] = (["tap", "b0", "b1", "b2", "vdd", "vss"], {})
+    cells["trim_bank_fine"] = cells["trim_bank"]
+    probes = dict(re.findall(r"(?m)^\.meas tran (bank\d_b\d_n) find v\(([^)]*)\)", deck_text(IDLE3)))
+    say(f"{len(probes)} bank probes traced through the macro's netlists")
+    assert sorted(probes) == sorted(f"bank{bank}_b{bit}_n" for bank in range(6) for bit in range(3))
+    for name, probe in probes.items():
+        bank, bit = int(name[4]), int(name[7])
+        assert bank_input(cells, probe) == f"t{bank}_{bit}", f"{name} probes {probe}"
+
+
+DIE3 = ROOT / "tests" / "cases" / "touchstone" / "die3_unequal.s2p"
+
+
+def test_trim_command_prints_the_3bit_word(capsys, say):
+    say(f"make trim BITS=3 on {DIE3.name} prints the 18-bit word that the idle3 bench loads")
+    codes, residual = trim.solve(trim.measured_phases(DIE3, bits=3), trim.read_tables(3), bits=3)
+    say(f"codes {codes}, residual {residual.round(2)} deg")
+    assert codes == idle_post.LOADED_CODES3, \
+        "the trim tables moved the solution: rerun tests/cases/touchstone/make_cases.py"
+    assert np.all(residual < 0.5)
+    assert trim.main([str(DIE3), "--bits", "3"]) == 0
+    assert "scan word (trim5[2] first): 111010101011110001 (18 bits)" in capsys.readouterr().out

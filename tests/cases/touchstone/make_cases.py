@@ -10,16 +10,18 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
-from cistap import design, trim  # noqa: E402
+from cistap import design, rfdeck, trim  # noqa: E402
 
 TAU = 20e-12
 LOSS = 0.35
 # planted per-state errors against the ideal 45 degree steps, degrees
 PLANTED = (0.0, 3.0, -4.0, 6.0)
-# Codes that undo the unequal die's offsets exactly on the committed trim
-# table. Rerun this script after make trim-table, since the idle bench loads
-# the word of these codes and a test holds the solver to it.
+# Codes that undo the unequal dice's offsets exactly on the committed trim
+# tables, banks 0 to 3 and at three bits the stage's 4 and 5. Rerun this
+# script after make trim-table, since the idle benches load the words of
+# these codes and tests hold the solver to them.
 UNEQUAL_CODES = (1, 6, 3, 5)
+UNEQUAL3_CODES = (1, 6, 3, 5, 2, 7)
 
 
 def record_lines(frequency, state, planted=None):
@@ -35,9 +37,9 @@ def write(name, lines):
     (HERE / name).write_text("\n".join(header + lines) + "\n")
 
 
-def unequal_offsets(frequency, state, table):
-    """Offset of one state, a straight line through minus the table's phase change at its code."""
-    low, high = -table[state, UNEQUAL_CODES[state], :]
+def unequal_offsets(frequency, state, table, codes, bits):
+    """Offset of one state, a straight line through minus the tables' phase change of its banks at their codes."""
+    low, high = -sum(table[bank, codes[bank], :] for bank in rfdeck.PATHS[bits].banks_of(state))
     share = (frequency - design.F_TRIM[0]) / (design.F_TRIM[1] - design.F_TRIM[0])
     return low + share * (high - low)
 
@@ -45,10 +47,16 @@ def unequal_offsets(frequency, state, table):
 def main():
     frequency = np.arange(27e9, 40.01e9, 0.5e9)
 
-    # write the unequal die, whose states solve to four different codes
-    table = trim.read_table()
-    for state in range(4):
-        write(f"die_unequal_s{state}.s2p", record_lines(frequency, state, unequal_offsets(frequency, state, table)))
+    # write the unequal dice, whose banks solve to different codes
+    for bits, name, codes in ((2, "die_unequal", UNEQUAL_CODES), (3, "die3_unequal", UNEQUAL3_CODES)):
+        table = trim.read_tables(bits)
+        for state in range(rfdeck.PATHS[bits].states):
+            offsets = unequal_offsets(frequency, state, table, codes, bits)
+            write(f"{name}_s{state}.s2p", record_lines(frequency, state, offsets))
+
+    # a 3-bit die with its last state missing
+    for state in range(7):
+        write(f"die3_missing_s{state}.s2p", record_lines(frequency, state, 0.0))
     for state in range(4):
         good = record_lines(frequency, state)
         write(f"die_good_s{state}.s2p", good)

@@ -267,11 +267,17 @@ grid as the others, or the command stops and names the file and what is
 missing. It prints the codes, the scan word and the predicted residual at each
 frequency, and exits with "out of trim range" when a residual exceeds 7 deg.
 Shift the scan word in with `scan_en` high, first bit first: the first bit
-lands in trim3[2] and the twelfth in trim0[0]. `make trim-table` remakes the
-sensitivity table `cistap/trim_table.csv` at the typical corner. The table is
-simulated on the schematic leaves, where the full-size bank steps about 17 %
-further than as drawn, while the trim bench that holds the trimmed error to
-its row simulates the extracted core with this table, as production would.
+lands in trim3[2] and the twelfth in trim0[0]. The command also prints the
+word's length. `make trim-table` remakes the sensitivity table
+`cistap/trim_table.csv` at the typical corner on the drawn SP4T and banks as
+extracted, with the gate drivers from their schematic. An earlier table came
+from the schematic leaves, where the full-size bank steps about 30 % further
+at code 0 than as drawn, so the solver under-corrected the part.
+
+A die of the 3-bit macro has eight state files, and `make trim` refuses it
+without `BITS=3`, naming the files beyond die_s3.s2p, because a 12-bit word
+in the 18-bit chain would leave the stage at reset or shift every code by six
+places. Section 3-bit mode gives the command at three bits.
 
 A simulated die can be trimmed from a `make sparams` run. Give the code-4 set
 of its folder, and the command reads `sp_c4_s0.s2p` to `sp_c4_s3.s2p`:
@@ -280,9 +286,13 @@ of its folder, and the command reads `sp_c4_s0.s2p` to `sp_c4_s3.s2p`:
 
 ## Generated files
 
-The four networks in `circuits/apn_*.spice` and the sensitivity table
-`cistap/trim_table.csv` are generated and committed, and every bench reads the
-committed copies. `make synth` and `make trim-table` rewrite them. `make all`
+The four networks in `circuits/apn_*.spice`, the stage's pair in
+`circuits/apn180_*.spice` and the sensitivity tables `cistap/trim_table.csv`
+and `cistap/trim_table_stage.csv` are generated and committed, and every bench
+reads the committed copies. `make synth` and `make trim-table` rewrite them.
+The 3-bit test die `tests/cases/touchstone/die3_unequal_s*.s2p` is solved with
+both tables, so run `tests/cases/touchstone/make_cases.py` after a new table.
+`make all`
 builds fresh copies under `build/`, and sign-off requires each committed file
 to equal its fresh copy, so change the synthesis, the passive models or a leaf
 cell and then run `make synth trim-table` before you commit. Synthesis reads
