@@ -270,3 +270,53 @@ make yield on the schematic leaves
   die at 8.10 deg and the median at 4.08 deg, against 100 %, 3.75 and
   1.52 deg in sign-off. ``make yield`` now runs ``make pex`` first, and the
   command prints the netlist it takes for every cell.
+
+Trim table on the schematic leaves
+  The sensitivity table was simulated on the schematic SP4T and banks, where
+  the full-size bank moves state 0 by 4.41 deg at code 0 and 28 GHz against
+  3.39 deg as extracted. The solver therefore under-corrected every drawn
+  part. The table is now simulated on the extracted cells, and its build
+  rule depends on the extracted netlists. At tt the 2-bit trimmed error went
+  from 1.46 to 1.41 deg, and the yield bench's worst die from 3.75 to
+  2.22 deg.
+
+SPDT tuned alone made the stage worse
+  The SPDT's coils were first set for its own return loss, and that took the
+  stage from -14.36 to -13.75 dB at tt and to -11.78 dB at ff_hot, because
+  the stage's match depends on how the switches' and the networks'
+  reflections add along the lines. The coils and the stage's line length
+  were then tuned together on the stage at all five corners. With 150 um
+  lines the best was -12.2 dB, and 400 um lines reach -14.09 dB for 0.4 dB
+  more loss.
+
+SPDT short of its -17 dB budget
+  At ss_hot the SPDT's port S11 is flat near -16 dB over the band. Its 19 Ohm
+  on resistance and the coils' loss at Q 15 set a resistive floor that no
+  reactive match removes within the 2.1 dB loss budget, and a wider device
+  gives back in off capacitance what it gains in resistance. Three recorded
+  attempts reached -16.05 dB, and the stage it serves meets its own -13.3 dB
+  row at every corner.
+
+Stage tuned on the schematic banks
+  The first tuning decks of the stage used the schematic banks, whose
+  capacitance is lower than the extracted value that synthesis absorbs.
+  They differed from the sign-off bench by up to 1.4 dB in S11 and 1.4 deg.
+  The stage is tuned on the extracted banks.
+
+Cascade S11 over its budget
+  With a 250 um interstage line the cascade's S11 was -9.97 dB at ss_hot
+  against the -10 dB budget, because the stage's input reflection returns
+  through the 2-bit path and adds to its own -10.8 dB. The line length sets
+  the phase at which the two meet, and 500 um gives -10.39 dB at ss_hot for
+  0.35 dB more loss (17.75 dB against the 18 dB budget).
+
+Carrier damped by the walk3 step
+  Gear integration with a 1.8 ps step delays the 28 GHz carrier by about
+  17 deg and damps it by about 1 dB in walk3. Every state is affected
+  alike, so the state errors moved by 0.2 deg and the settling by 0.02 ns
+  against 1.2 ps. The walk's output amplitude is no loss figure.
+
+Logic netlist removed as an intermediate
+  make took ``build/logic/cistap3_ctrl.v`` for an intermediate file of its
+  pattern rule and deleted it after writing the SPICE netlist, which left the
+  netlist test without its input. The file is now marked secondary.

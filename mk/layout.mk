@@ -34,8 +34,14 @@ $(BUILD)/layout/trim_bank_fine.gds: export BANK_FINGERS := 6
 $(BUILD)/layout/trim_bank_fine.gds: layout/trim_bank.tcl layout/finish_gds.py mk/layout.mk
 	$(draw_cell)
 
-pex: layout
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell --out $(BUILD)/pex/$$cell || exit 1; done
+# Extract a drawn cell once its layout or schematic changes. The trim tables
+# depend on these files, so make all extracts before it simulates a table.
+EXTRACTED := $(DRAWN:%=$(BUILD)/extracted/%.spice)
+pex: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* --out $(BUILD)/pex/$*
+	@test -s $@
 
 # small PNG of each drawn cell for the documents
 views: layout

@@ -4,10 +4,8 @@ synth:
 
 # fresh copies for sign-off to hold the committed networks to
 # The committed files are what every bench simulates, so a build never
-# overwrites them; make synth and make trim-table do.
-rebuilt: $(BUILD)/synth/apn_p90.spice
-
-# one run writes both families
+# overwrites them; make synth and make trim-table do. One run writes both
+# families.
 SYNTH_BUILT := $(BUILD)/synth/apn_p90.spice $(BUILD)/synth/apn180_ref.spice $(BUILD)/synth/apn180_p135.spice
 rebuilt: $(SYNTH_BUILT)
 

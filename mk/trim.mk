@@ -1,12 +1,5 @@
 # sensitivity tables of the trim solver, simulated on the extracted cells
 
-# Extract a drawn cell once its layout or schematic changes. The table rules
-# depend on these files, so make all extracts before it simulates a table.
-EXTRACTED := $(DRAWN:%=$(BUILD)/extracted/%.spice)
-$(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice signoff/%.toml
-	signoff extract signoff/$*.toml $* --out $(BUILD)/pex/$*
-	@test -s $@
-
 TABLE_CODE := cistap/trim_table.py cistap/rfdeck.py cistap/trim.py cistap/touchstone.py cistap/figures.py \
   cistap/design.py
 
