@@ -9,7 +9,7 @@
 
 .param vdd=1.2
 .param edge=100p
-.param dwell=12n
+.param dwell=8n
 .param first=14n
 .param maxstep=1.8p
 
@@ -19,8 +19,8 @@ Vrst rst_src 0 PWL(0 0 2n 0 {2n + edge} {vdd})
 
 * phase word 0 from reset, then 4 (phase[2] alone) and 3 (all three bits)
 * State 0's reference is read at the end of its own dwell, which runs about
-* 12 ns from reset like the other two. A return to 0 would cost a third dwell
-* for an edge of phase[1:0] alone, which the 2-bit walk runs at every corner.
+* 12 ns from reset. A return to 0 would cost a third dwell for an edge of
+* phase[1:0] alone, which the 2-bit walk runs at every corner.
 Vph0 ph0_src 0 PWL(0 0 {first + dwell} 0 {first + dwell + edge} {vdd})
 Vph1 ph1_src 0 PWL(0 0 {first + dwell} 0 {first + dwell + edge} {vdd})
 Vph2 ph2_src 0 PWL(0 0 {first} 0 {first + edge} {vdd} {first + dwell} {vdd} {first + dwell + edge} 0)
@@ -47,8 +47,10 @@ Xbout scan_load scan_out vdd 0 sg13g2_buf_1
 * 1.8 ps is 20 steps a carrier period. Against 1.2 ps at tt, Gear integration
 * then delayed the carrier by 17 deg and damped it by 1 dB in every state
 * alike, moved the state errors by 0.22 deg and the settling by 0.02 ns, and
-* took 10.3 CPU minutes instead of 15.4. The dwell stays 12 ns, since a
-* shorter one could not show a settling time near the 10 ns limit.
+* took 10.3 CPU minutes instead of 15.4. With the 500 um interstage line an
+* 8 ns dwell against 12 ns at tt moved the state errors by at most 0.01 deg
+* and neither settling time, and took 394 s of CPU instead of 482. A state
+* still moving at the end of its dwell reads as never settled and fails.
 .tran 1p {first + 2 * dwell} 0 {maxstep}
 
 * trim bits read back after reset and at the end

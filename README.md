@@ -284,6 +284,126 @@ of its folder, and the command reads `sp_c4_s0.s2p` to `sp_c4_s3.s2p`:
 
     make trim DUT=build/sparams/ss_-40/sp_c4.s2p
 
+## 3-bit mode
+
+The 3-bit macro `cistap3` cascades the 2-bit path with a 180-degree stage, so
+the phase word phase[2:0] steps the full circle in 45-degree steps. The stage
+holds two SPDT switches and an aligned pair of all-pass networks of its own,
+`apn180_p135` (Type II, +135 deg) and `apn180_ref` (Type I, -45 deg), each
+with a trim bank. The 2-bit macro is unchanged inside it and stays a product
+of its own, signed off by `signoff/cistap.toml`.
+
+```
+             vdd, vss, rst_n, scan_clk, scan_en, scan_in -> scan_out
+                                   |
+   phase[2:0] -----------> cistap3_ctrl (sg13g2_stdcell)
+                  | sel[3:0]   | sel180[1:0]      | trim0..trim5 [2:0]
+                  v            v                  |
+ rf_in -- cistap_rf (2-bit) ==line== spdt ==line== apn180_p135 (+trim_bank)      ==line== spdt -- rf_out
+                                          ==line== apn180_ref  (+trim_bank_fine) ==line==
+```
+
+State s = 4 phase[2] + phase[1:0] has the nominal relative phase 45 s.
+
+| phase[2:0] | 2-bit network | stage network | relative phase |
+|---|---|---|---|
+| 0 | apn_p90 | apn180_p135 | 0 deg (reference) |
+| 1 | apn_p45 | apn180_p135 | +45 deg |
+| 2 | apn_0 | apn180_p135 | +90 deg |
+| 3 | apn_m45 | apn180_p135 | +135 deg |
+| 4 | apn_p90 | apn180_ref | +180 deg |
+| 5 | apn_p45 | apn180_ref | +225 deg |
+| 6 | apn_0 | apn180_ref | +270 deg |
+| 7 | apn_m45 | apn180_ref | +315 deg |
+
+`cistap3_ctrl` shares its decoder and scan register with `cistap_ctrl`
+(`rtl/cistap_decode.sv`, `rtl/cistap_trim_chain.sv`). sel180[0] is asserted
+for phase[2] low and sel180[1] for phase[2] high. The trim chain holds 18
+bits, and rst_n sets every code to 4. Shift a word in with scan_en high, first
+bit first.
+
+| bits of the word | register | bank | network |
+|---|---|---|---|
+| 1 to 3 | trim5[2:0] | `trim_bank_fine` | apn180_ref (states 4 to 7) |
+| 4 to 6 | trim4[2:0] | `trim_bank` | apn180_p135 (states 0 to 3) |
+| 7 to 9 | trim3[2:0] | `trim_bank_fine` | apn_m45 (states 3 and 7) |
+| 10 to 12 | trim2[2:0] | `trim_bank_fine` | apn_0 (states 2 and 6) |
+| 13 to 15 | trim1[2:0] | `trim_bank` | apn_p45 (states 1 and 5) |
+| 16 to 18 | trim0[2:0] | `trim_bank` | apn_p90 (states 0 and 4) |
+
+scan_out is trim5[2], so a word shifted in emerges at scan_out in the order it
+went in. The last twelve bits of a 3-bit word are the 2-bit word of the same
+four codes.
+
+### The stage
+
+| block | what it is |
+|---|---|
+| `apn180_p135`, `apn180_ref` | 4th-order networks from `make synth`, aligned by the 2-bit procedure with the +135 network's lower band edge on the reference's. delta 0.015 rad, centre 32.5 GHz, aligned band 21.5 to 49.2 GHz (23.0 to 46.0 GHz with the capacitor corners), Q_pole of apn180_p135 0.667, k 0.384 (apn180_p135) and 0.269 (apn180_ref). Realised relative ripple 1.94 deg, 1.81 and 2.07 deg with every capacitor at 0.9 and 1.1 times its value |
+| `spdt` | xschem leaf (`circuits/spdt.sch`): 47.5 um series devices in 19 fingers, 12.5 um shunt devices, C1 77 fF and the port bleed |
+| `spdt_matched` | the SPDT with L0 116 pH, L1 292 pH and 170 pH at each throw, and the estimated wire loads that stand for its layout |
+| `stage180_rf` | two `spdt_matched`, 400 um of line on each side of each network, `trim_bank` on the Cb2 tap of apn180_p135 and `trim_bank_fine` on the Cb1 tap of apn180_ref, two gate drivers |
+| `cistap3_rf`, `cistap3` | `cistap_rf`, a 500 um interstage line and `stage180_rf`; with the `cistap3_ctrl` netlist |
+
+The reference takes the fine bank because the full-size bank on its Cb1 tap
+takes S11 to -7.9 dB at code 0. The line lengths are set by the match, not
+by the floorplan: the stage reached -12.2 dB at ss_hot with 150 um lines, and
+the cascade's S11 was -9.97 dB there with a 250 um interstage line.
+
+### Commands at three bits
+
+    make sparams CORNER=ss TEMP=-40 BITS=3
+
+runs the sparams3 bench (eight states at codes 0, 4 and 7, and at mixed codes
+with the 2-bit banks at 0 and the stage's at 7 and the reverse) and writes
+`sp_cC_sS.s2p`, `sp_mA_B_sS.s2p` and `sparams.png` to
+`build/sparams3/CORNER_TEMP/`, which a 2-bit run does not touch. `BITS` takes
+2 or 3, and 2 is the default.
+
+    make trim DUT=die.s2p BITS=3
+
+reads `die_s0.s2p` to `die_s7.s2p`, measured at reset code 4, and prints the
+six codes, the 18-bit scan word with its length and the predicted residuals.
+It stops with "out of trim range" when a residual exceeds 7 deg, and stops
+naming the files when any of the eight is missing. The solver predicts each
+state from its own 2-bit bank and its stage bank, with the committed tables
+`cistap/trim_table.csv` and `cistap/trim_table_stage.csv` (the stage alone,
+with the SPDT from its schematic), and searches all 8^6 code sets. Among sets
+within 0.1 deg of the best residual, the one whose stage codes lie nearest 4
+wins, because it keeps the stage's two paths at equal loss.
+
+### Results at three bits
+
+Every figure below comes from the CI run of commit @@ on a clean clone. The
+2-bit SP4T and banks are extracted from their layout. The SPDT and the gate
+drivers are their schematics with estimated wire loads, so sign-off reports
+each RF row as met on the schematic. Worst is over the five corners unless the
+row names its own.
+
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+@@
+
+The specification's 12 dB loss row is missed by the cascade of two passive
+stages, and stands in `signoff/pending` after three recorded attempts
+(`signoff/attempts/insertion_loss3_*.txt`). The 2-bit path alone loses
+9.90 dB at ss_hot and the stage 7.08 dB there, so 12 dB would leave the stage
+the loss of one SPDT. The SPDT alone reaches -16.05 dB at ss_hot against its
+-17 dB budget, also after three recorded attempts, while the stage it serves
+meets its -13.3 dB row.
+
+walk3 runs at tt, ss_cold and ff_hot, the corners where the 2-bit walk
+settles slowest and fastest and typical, because a walk costs about 10 CPU
+minutes a corner. Its largest step is 1.8 ps: against 1.2 ps at tt it moved
+the state errors by 0.22 deg and the settling by at most 0.02 ns, and cut the
+CPU time from 15.4 to 10.3 minutes. idle3 runs at tt, where the static current
+is specified.
+
+Not built yet, and listed in `signoff/pending`: the SPDT's and the gate
+driver's layout, the 3-bit Verilog-A model and yield (rows `model_agreement`
+and `trimmed_yield`), the stage's crossings, and a 3-bit section of the
+datasheet.
+
 ## Generated files
 
 The four networks in `circuits/apn_*.spice`, the stage's pair in
@@ -320,8 +440,12 @@ the reset test of `benches/logic/` in Icarus, and `flow` runs
 `flow/config.mk` through the stock OpenROAD flow and reads its slack and
 violations. The last two simulate no corner.
 
-Four planted faults check that the checks bite. Each is a patch under
-`tests/faults/` that sign-off applies to a copy of the project:
+`signoff/cistap3.toml` holds the 3-bit rows (section 3-bit mode), and CI runs
+it beside the 2-bit configuration.
+
+Six planted faults check that the checks bite, four in the 2-bit
+configuration and two in the 3-bit one. Each is a patch under `tests/faults/`
+that sign-off applies to a copy of the project:
 
 | fault | patch | must fail |
 |---|---|---|
@@ -329,6 +453,8 @@ Four planted faults check that the checks bite. Each is a patch under
 | trim buses of states 1 and 2 swapped between the logic and the banks | `trim_buses_swapped.patch` | row `scan_word_order` |
 | the fine bank's unit capacitor enlarged from 3.2 to 3.5 um in schematic and layout, without new synthesis | `fine_bank_unit_enlarged.patch` | row `bank_code4_error` (the model's bank parameter) |
 | the decoder indexes sel with the inverted phase word | `decoder_index_inverted.patch` | row `logic_failures` |
+| the stage's output SPDT takes the on and off drives of path 0 the wrong way round | `stage_spdt_drives_swapped.patch` | row `stage_return_loss` of `cistap3` |
+| the 3-bit decode swaps the stage's two states (sel180[0] and sel180[1]) | `stage_states_swapped.patch` | row `logic_failures` of `cistap3` |
 
 The crossings of the specification's ranges beyond the five corners are run
 outside CI with `benches/crossings.py`, and `doc/crossings.rst` keeps each
