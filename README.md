@@ -393,11 +393,14 @@ the loss of one SPDT. The SPDT alone reaches -16.05 dB at ss_hot against its
 meets its -13.3 dB row.
 
 walk3 runs at tt, ss_cold and ff_hot, the corners where the 2-bit walk
-settles slowest and fastest and typical, because a walk costs about 10 CPU
-minutes a corner. Its largest step is 1.8 ps: against 1.2 ps at tt it moved
-the state errors by 0.22 deg and the settling by at most 0.02 ns, and cut the
-CPU time from 15.4 to 10.3 minutes. idle3 runs at tt, where the static current
-is specified.
+settles slowest and fastest and typical, because CI time is decided on two
+cores. Its largest step is 1.8 ps: against 1.2 ps at tt, with 12 ns dwells, it
+moved the state errors by 0.22 deg and the settling by at most 0.02 ns, and
+cut the CPU time from 15.4 to 10.3 minutes. Its dwells are then 8 ns: against
+12 ns at tt they moved the state errors by at most 0.01 deg and neither edge's
+settling, and cut the CPU time from 482 to 394 s. A state still moving at the
+end of its dwell reads as never settled and fails the row. idle3 runs at tt,
+where the static current is specified.
 
 Not built yet, and listed in `signoff/pending`: the SPDT's and the gate
 driver's layout, the 3-bit Verilog-A model and yield (rows `model_agreement`
