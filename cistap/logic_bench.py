@@ -18,7 +18,7 @@ BENCHES = {
 }
 BENCHES3 = {
     "ctrl3_tb": ("checks", "failures"),
-    "reset3_tb": ("reset_checks", "reset_unknowns"),
+    "reset_tb": ("reset_checks", "reset_unknowns"),
 }
 UNEQUAL_CODES = (1, 6, 3, 5)
 UNEQUAL_CODES3 = (1, 6, 3, 5, 2, 7)
@@ -56,7 +56,9 @@ def simulate(name, folder, top="cistap_ctrl", plusargs=()):
     source = ROOT / "benches" / "logic" / f"{name}.sv"
     image = folder / f"{name}.vvp"
     rtl = [str(path) for path in (*SHARED, ROOT / "rtl" / f"{top}.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), *rtl, str(source)],
+    defines = ["-DTHREE_BITS"] if top == WIDTHS[3][0] else []
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", *defines, "-o", str(image), *rtl,
+                               str(source)],
                               capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():

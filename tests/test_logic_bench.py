@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 CTRL = logic_bench.BENCHES["ctrl_tb"]
 RESET = logic_bench.BENCHES["reset_tb"]
 CTRL3 = logic_bench.BENCHES3["ctrl3_tb"]
-RESET3 = logic_bench.BENCHES3["reset3_tb"]
+RESET3 = logic_bench.BENCHES3["reset_tb"]
 BENCH_FOLDER = ROOT / "benches" / "logic"
 
 

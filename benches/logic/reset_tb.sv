@@ -1,4 +1,4 @@
-// Reset test of cistap_ctrl
+// Reset test of cistap_ctrl and cistap3_ctrl
 
 `timescale 1ns / 1ps
 
@@ -12,19 +12,39 @@ module reset_tb;
   localparam int CYCLES = 2000;
   localparam int SHOWN = 20;
 
-  logic [1:0] phase;
+  // THREE_BITS selects cistap3_ctrl; the 2-bit top drives the stage's
+  // outputs low so that one check serves both
+`ifdef THREE_BITS
+  localparam int PHASE_BITS = 3;
+`else
+  localparam int PHASE_BITS = 2;
+`endif
+
+  logic [PHASE_BITS-1:0] phase;
   logic rst_n;
   logic scan_clk;
   logic scan_en;
   logic scan_in;
   wire scan_out;
   wire [3:0] sel;
-  wire [2:0] trim0, trim1, trim2, trim3;
+  wire [1:0] sel180;
+  wire [2:0] trim0, trim1, trim2, trim3, trim4, trim5;
 
+`ifdef THREE_BITS
+  cistap3_ctrl dut (
+      .phase(phase), .rst_n(rst_n), .scan_clk(scan_clk), .scan_en(scan_en), .scan_in(scan_in),
+      .scan_out(scan_out), .sel(sel), .sel180(sel180), .trim0(trim0), .trim1(trim1), .trim2(trim2),
+      .trim3(trim3), .trim4(trim4), .trim5(trim5)
+  );
+`else
   cistap_ctrl dut (
       .phase(phase), .rst_n(rst_n), .scan_clk(scan_clk), .scan_en(scan_en), .scan_in(scan_in),
       .scan_out(scan_out), .sel(sel), .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3)
   );
+  assign sel180 = 2'b00;
+  assign trim4 = 3'b000;
+  assign trim5 = 3'b000;
+`endif
 
   int checks = 0;
   int unknowns = 0;
@@ -45,30 +65,31 @@ module reset_tb;
   // check every output 1 ps after any port moves
   // Stimulus moves on a grid of 0.5 ns, so an event inside that 1 ps
   // can only come from the same step, whose settled values are checked.
-  always @(phase or rst_n or scan_clk or scan_en or scan_in or sel or trim0 or trim1 or trim2 or trim3 or scan_out) begin
+  always @(phase or rst_n or scan_clk or scan_en or scan_in or sel or sel180 or trim0 or trim1 or trim2 or trim3
+           or trim4 or trim5 or scan_out) begin
     #0.001;
     if (armed) begin
       checks++;
       // Icarus 13 takes $isunknown of a concatenation as true in a condition,
       // so the reduction XOR, x for any unknown bit, is compared instead.
-      if ((^{sel, trim0, trim1, trim2, trim3, scan_out}) === 1'bx) begin
+      if ((^{sel, sel180, trim0, trim1, trim2, trim3, trim4, trim5, scan_out}) === 1'bx) begin
         unknowns++;
         if (unknowns <= SHOWN)
-          $display("UNKNOWN at %0.3f ns: rst_n %b phase %b sel %b trim3..0 %b %b %b %b scan_out %b",
-                   $realtime, rst_n, phase, sel, trim3, trim2, trim1, trim0, scan_out);
+          $display("UNKNOWN at %0.3f ns: rst_n %b phase %b sel %b sel180 %b trim5..0 %b %b %b %b %b %b scan_out %b",
+                   $realtime, rst_n, phase, sel, sel180, trim5, trim4, trim3, trim2, trim1, trim0, scan_out);
       end
     end
   end
 
   // power up with every input unknown
   initial begin
-    phase = 2'bxx;
+    phase = 'x;
     rst_n = 1'bx;
     scan_clk = 1'bx;
     scan_en = 1'bx;
     scan_in = 1'bx;
     #(1.0);
-    phase = 2'd0;
+    phase = '0;
     scan_en = 1'b0;
     #(1.0);
     scan_clk = 1'b0;
@@ -87,7 +108,7 @@ module reset_tb;
     @(negedge rst_n);
     while (!done) begin
       #(0.5 * (1 + ($unsigned($random(phase_seed)) % 60)));
-      phase = 2'($random(phase_seed));
+      phase = PHASE_BITS'($random(phase_seed));
     end
   end
 
