@@ -57,8 +57,8 @@ def simulate(name, folder, top="cistap_ctrl", plusargs=()):
     image = folder / f"{name}.vvp"
     rtl = [str(path) for path in (*SHARED, ROOT / "rtl" / f"{top}.sv")]
     defines = ["-DTHREE_BITS"] if top == WIDTHS[3][0] else []
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", *defines, "-o", str(image), *rtl,
-                               str(source)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", *defines, "-I", str(source.parent),
+                               "-o", str(image), *rtl, str(source)],
                               capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():
