@@ -109,8 +109,9 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure below comes from the CI run of commit 6b6691b on a clean clone
-(``signoff run signoff/cistap.toml``). Corner figures are the worst, typical
+Every figure below comes from the CI run of commit 75be05a on a clean clone
+(``signoff run signoff/cistap.toml``), in which the trim solver's table was
+simulated on the extracted cells. Corner figures are the worst, typical
 (tt) and best over the five sign-off corners: tt (1.2 V, 27 C), ss_hot and
 ss_cold (1.08 V, 85 and -40 C, slow passives) and ff_hot and ff_cold
 (1.32 V, 85 and -40 C, fast passives). The SP4Ts and the four banks are
@@ -180,23 +181,23 @@ lines as lumped models. The source column says which.
      - extracted core
    * - RMS phase error after trim, 24.25 to 29.5 and 37 to 43.5 GHz
      - 7
-     - 1.78
-     - 1.46
-     - 1.01
+     - 1.55
+     - 1.41
+     - 0.99
      - deg
      - extracted core
    * - RMS phase error after trim, 8 mismatch samples at tt
      - 7
-     - 1.58
+     - 1.42
      - 
-     - 1.36
+     - 1.06
      - deg
      - extracted core
    * - Phase error after trim, 16 to 48 GHz (stretch)
      - 22.5
-     - 14.67
+     - 14.33
      - 9.00
-     - 3.92
+     - 4.45
      - deg
      - extracted core
    * - Phase error at 28 GHz, whole circuit with the logic acting
@@ -257,9 +258,9 @@ lines as lumped models. The source column says which.
      - model
    * - Worst die of 200 after trim
      - 
-     - 3.75
-     - 3.75
-     - 2.93
+     - 3.03
+     - 2.22
+     - 2.22
      - deg
      - model
 
@@ -298,7 +299,7 @@ The control logic is judged in its own runs of the same CI run.
      - routed logic, stock OpenROAD flow
    * - worst hold slack, same corners
      - at least 0 ns
-     - 0.12 ns
+     - 0.13 ns
      - routed logic, stock OpenROAD flow
    * - routing, antenna, electrical and DRC violations
      - 0

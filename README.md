@@ -37,9 +37,14 @@ as extracted from their layout.
 
 ## Results
 
-Every figure below comes from the CI run of commit 6b6691b on a clean clone
+Every figure below comes from the CI run of commit 75be05a on a clean clone
 with an empty HOME (`.ci/run`, green; `signoff run signoff/cistap.toml`
-ends SIGNOFF OPEN, with trim reach the only open row). The SP4Ts and the
+ends SIGNOFF OPEN, with trim reach the only open row). Since the sensitivity
+table moved to the extracted cells, the trimmed figures are lower than in the
+run of 6b6691b (1.78 deg after trim and a worst die of 3.75 deg). The routed
+logic's hold slack moved from 0.12 to 0.13 ns when the decoder and register
+moved into files shared with the 3-bit logic. Every other figure is as it
+was. The SP4Ts and the
 four banks are simulated as extracted from their layout (capacitance only).
 The gate drivers and the logic are their schematic and synthesised
 netlists, and the networks, coils and lines are the lumped models, which
@@ -55,19 +60,19 @@ its own. `doc/datasheet.rst` gives typical and best figures as well.
 | RMS gain error, worst over 81 code choices | 1.0 dB | 0.48 dB | ss_hot | sparams, extracted core |
 | S11, codes 0, 4, 7 | -8 dB | -10.80 dB | ss_hot | sparams, extracted core |
 | S22, codes 0, 4, 7 | -8 dB | -10.83 dB | ss_hot | sparams, extracted core |
-| RMS phase error after trim, both bands | 7 deg | 1.78 deg | ss_hot | trim, extracted core |
+| RMS phase error after trim, both bands | 7 deg | 1.55 deg | ff_hot | trim, extracted core |
 | phase error at 28 GHz, logic acting | 22.5 deg | 0.82 deg (tt), 1.85 deg (all) | ss_hot | walk, extracted core |
 | settling after a phase-word edge | 10 ns | 1.78 ns | ss_cold | walk, extracted core |
 | static supply current | 1 uA | 0.054 uA | tt | idle, extracted core |
 | model against transistors, phase difference at 28 and 39 GHz, codes 0, 4, 7 | 3 deg | 0.24 deg | ss_hot | model |
-| dice of 200 within 7 deg RMS after trim | at least 95 % | 100 % (worst die 3.75 deg, none out of range) | every corner | yield, model |
+| dice of 200 within 7 deg RMS after trim | at least 95 % | 100 % (worst die 3.03 deg at ss_hot, none out of range) | every corner | yield, model |
 | failed checks of the logic bench | 0 | 0 | | logic, RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | | logic, RTL in Icarus |
 | worst setup slack, slow and fast, 5 % derate | 0 ns | 1.47 ns | | flow, routed logic |
-| worst hold slack, slow and fast, 5 % derate | 0 ns | 0.12 ns | | flow, routed logic |
+| worst hold slack, slow and fast, 5 % derate | 0 ns | 0.13 ns | | flow, routed logic |
 | routing, antenna, electrical and DRC violations | 0 | 0 | | flow, routed logic |
 | insertion loss at 28 GHz (stretch) | 9 dB | 8.43 dB | ss_hot | sparams, extracted core |
-| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 14.7 deg | ff_cold | trim, extracted core |
+| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 14.3 deg | ff_cold | trim, extracted core |
 
 The project's own rows from the same run, and those of the drawn cells'
 configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
@@ -75,7 +80,7 @@ configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
 | row | limit | worst | where |
 |---|---|---|---|
 | S11 and S22 of the whole path, codes 0, 4, 7 (budget) | -10 dB | -10.80 dB, -10.83 dB | ss_hot |
-| RMS phase error after trim, 8 mismatch samples | 7 deg | 1.58 deg | tt |
+| RMS phase error after trim, 8 mismatch samples | 7 deg | 1.42 deg | tt |
 | wrong trim bits inside the banks and at scan_out | 0 | 0 | tt |
 | largest trim step | 3 deg | 2.29 deg | ss_cold |
 | trim reach, states 1 to 3 against state 0 | 10 deg | 4.47 deg (unmet) | ff_hot |
@@ -94,7 +99,7 @@ The routed logic holds 64 cells in a core of 3375 um2. The whole macro,
 with the coils, lines and network capacitors estimated, comes to about
 0.31 mm2 (`doc/datasheet.rst`, section Area).
 
-All four planted faults were caught in that run. The crossings of the
+All six planted faults were caught in that run. The crossings of the
 specification's ranges are in `doc/crossings.rst`. Every row of the
 specification holds there, while slow transistors with fast passives at 85 C
 take the whole path to -9.89 dB (S11) and -9.35 dB (S22) against the -10 dB
@@ -126,17 +131,21 @@ error from -0.07 to 0.55 deg and the settling of two edges by 0.26 and
 On the extracted core each walk corner took 797 to 831 s in the CI run of
 34d2742 (from the run folder's file times), and idle took 308 s.
 
-`.ci/run` on a clean clone of 6b6691b with an empty HOME took 21.4 minutes
-on all eight cores of this machine, of which the specification's benches
-took 15.4 minutes and the four faults 5.2 minutes. On clean clones of
-92dcf16, run side by side, it took 21.6 minutes held to six cores
-(`taskset -c 2-7`) and 50.5 minutes held to the other two
-(`taskset -c 0,1`), both green with every figure equal to the 6b6691b run. The model bench takes
-about 30 s of CPU a corner, the yield bench 30 to 120 s, the logic bench
-2 s and the flow about 100 s. Before the model, yield, logic and flow
-benches were added, `.ci/run` on a clean clone of 34d2742 took 20.9
-minutes held to six cores (`taskset -c 2-7`) and 49.0 minutes held to two
-(`taskset -c 0,1`), with the same verdicts and figures.
+With the 3-bit configuration beside the 2-bit one, `.ci/run` on a clean
+clone of 75be05a with an empty HOME took 24.1 minutes on all eight cores of
+this machine. The 2-bit configuration's benches took 13.5 minutes and its
+faults 4.2 minutes. The 3-bit run has the lower priority (nice 10), so the
+2-bit walks and faults, the longest chain, keep their cores. Without that, in
+a run of 063a255, the 2-bit benches took 21.7 minutes and CI 29.0 minutes.
+In the 3-bit configuration a walk3 corner takes about
+400 s of CPU, idle3 about 700 s, a sparams3 run about 60 s and trim3 about
+30 s a corner.
+
+Before the 3-bit configuration, `.ci/run` took 21.4 minutes on all eight
+cores (6b6691b), and 21.6 minutes held to six cores and 50.5 minutes held to
+the other two on clean clones of 92dcf16 run side by side. The model bench
+takes about 30 s of CPU a corner, the yield bench 30 to 120 s, the logic
+bench 2 s and the flow about 100 s.
 
 ## Networks
 
@@ -239,6 +248,7 @@ Other commands:
 | `make yield` | 200 Verilog-A model dice at tt (or `CORNER=`), each trimmed by the product solver; prints the yield, the worst die and the draws, and writes `build/yield/CORNER/trimmed_rms_error.png` |
 | `make compression` | 28 GHz power sweep of state 0 at tt and ss_hot, printing the input 1 dB compression point |
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow` |
+| `make flow3` | the 3-bit control logic through the same flow into `build/flow3` |
 | `make model` | compiles the Verilog-A model under `models/` to `build/model/*.osdi` (part of `make all`) |
 | `make pex` | extracts the drawn cells into `build/extracted/` |
 
@@ -374,7 +384,7 @@ wins, because it keeps the stage's two paths at equal loss.
 
 ### Results at three bits
 
-Every figure below comes from the CI run of commit @@ on a clean clone. The
+Every figure below comes from the CI run of commit 75be05a on a clean clone. The
 2-bit SP4T and banks are extracted from their layout. The SPDT and the gate
 drivers are their schematics with estimated wire loads, so sign-off reports
 each RF row as met on the schematic. Worst is over the five corners unless the
@@ -382,7 +392,33 @@ row names its own.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-@@
+| phase error before trim, eight states, codes 4 and mixed | 22.5 deg | 7.71 deg | ss_hot | sparams3 |
+| same, 8 mismatch samples | 22.5 deg | 6.43 deg | tt | sparams3 |
+| insertion loss, codes 0, 4, 7 and mixed (specification) | 12 dB | 17.75 dB (unmet, three recorded attempts) | ss_hot | sparams3 |
+| insertion loss, same, against the cascade's budget | 18 dB | 17.75 dB | ss_hot | sparams3 |
+| insertion loss at 28 GHz (stretch) | 9 dB | 15.52 dB (unmet) | ss_hot | sparams3 |
+| insertion loss at 28 GHz against the budget (stretch) | 13 dB | 15.52 dB (unmet) | ss_hot | sparams3 |
+| RMS gain error, worst over the code choices | 1.0 dB | 0.68 dB | ss_hot | sparams3 |
+| S11, codes 0, 4, 7 and mixed | -8 dB | -10.39 dB | ss_hot | sparams3 |
+| S22, same | -8 dB | -12.08 dB | ff_hot | sparams3 |
+| S11 and S22 against the -10 dB budget | -10 dB | -10.39 dB, -12.08 dB | ss_hot, ff_hot | sparams3 |
+| stage S11 and S22, both paths, codes 0, 4, 7 | -13.3 dB | -14.09 dB | ff_hot | stage180 |
+| RMS phase error after trim, eight states, both bands | 7 deg | 3.00 deg | tt | trim3 |
+| phase error of states 4 and 3 at 28 GHz, logic acting | 22.5 deg | 0.47 deg (tt), 0.90 deg (three corners) | ss_cold | walk3 |
+| settling after a phase-word edge, phase[2] alone and all three bits | 10 ns | 2.14 ns | ss_cold | walk3 |
+| static supply current | 1 uA | 0.081 uA | tt | idle3 |
+| wrong trim bits inside the six banks and at scan_out | 0 | 0 | tt | idle3 |
+| failed checks of the 3-bit logic bench (36246 checks) | 0 | 0 | | logic3, RTL in Icarus |
+| outputs unknown after reset (9403 checks) | 0 | 0 | | logic3, RTL in Icarus |
+| worst setup slack, slow and fast, 5 % derate | 0 ns | 1.46 ns | | flow3, routed logic |
+| worst hold slack, same | 0 ns | 0.11 ns | | flow3, routed logic |
+| routing, antenna, electrical and DRC violations | 0 | 0 | | flow3, routed logic |
+
+The stage alone loses at most 7.08 dB (ss_hot, budget 7.3 dB), its two paths
+differ by at most 0.37 dB in loss and 1.85 deg from 180 deg (ss_cold), and
+trim3 chose the stage codes 6 and 5 at tt. The routed 3-bit logic holds 96
+cells in a core of 4834 um2. Both planted faults of the 3-bit configuration
+were caught in the same run.
 
 The specification's 12 dB loss row is missed by the cascade of two passive
 stages, and stands in `signoff/pending` after three recorded attempts
