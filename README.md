@@ -137,6 +137,10 @@ this machine. The 2-bit configuration's benches took 13.5 minutes and its
 faults 4.2 minutes. The 3-bit run has the lower priority (nice 10), so the
 2-bit walks and faults, the longest chain, keep their cores. Without that, in
 a run of 063a255, the 2-bit benches took 21.7 minutes and CI 29.0 minutes.
+On a clean clone of e17e4a7 held to two cores (`taskset -c 0,1`) `.ci/run`
+took 73.6 minutes, green, with every figure equal to the 75be05a run. There
+the 2-bit configuration's benches took 48.2 minutes and its faults 5.4
+minutes.
 In the 3-bit configuration a walk3 corner takes about
 400 s of CPU, idle3 about 700 s, a sparams3 run about 60 s and trim3 about
 30 s a corner.
