@@ -19,7 +19,7 @@ define draw_cell
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $@
 endef
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/finish_gds.py mk/layout.mk
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/finish_gds.py mk/layout.mk
 	$(draw_cell)
 
 # Both bank sizes come from one script, which reads the cell name, the
