@@ -4,6 +4,7 @@
 .include ../build/xschem/trim_bank.spice
 .include ../build/xschem/trim_bank_fine.spice
 .include ../build/xschem/gate_driver.spice
+.include ../models/passives.spice
 .include ../circuits/stage180_rf.spice
 
 .param vdd=1.2

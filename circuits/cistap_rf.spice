@@ -2,8 +2,8 @@
 
 * The leaf cells sp4t, trim_bank, trim_bank_fine and gate_driver come from
 * their xschem netlists, which the deck includes, so that sign-off can put its
-* own in.
-.include ../models/passives.spice
+* own in. The deck also includes models/passives.spice, and only once,
+* because the 3-bit path holds this file beside stage180_rf.
 .include sp4t_matched.spice
 .include apn_p90.spice
 .include apn_p45.spice

@@ -1,8 +1,8 @@
 * CISTAP 180-degree stage
 
 * The leaf cells spdt, trim_bank, trim_bank_fine and gate_driver come from
-* their xschem netlists, which the deck includes, as in cistap_rf.
-.include ../models/passives.spice
+* their xschem netlists, and the coils, lines and tap wires from
+* models/passives.spice, which the deck includes, as in cistap_rf.
 .include spdt_matched.spice
 .include apn180_p135.spice
 .include apn180_ref.spice

@@ -142,6 +142,7 @@ def rf_deck(title, codes_by_bank, sweeps, prefix, path=TWO_BIT, extracted=False)
     return "\n".join([
         f"* {title}",
         *circuit_lines(path, extracted),
+        f'.include "{ROOT / "models" / "passives.spice"}"',
         f'.include "{ROOT / "circuits" / path.netlist}"',
         ".param state=0",
         f".param {codes}",

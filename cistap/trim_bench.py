@@ -7,26 +7,42 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, figures, rfdeck, trim
+from . import design, figures, rfdeck, touchstone, trim
 
 BANDS = ((24.25e9, 29.5e9), (37e9, 43.5e9))
 WIDE = (16e9, 48e9)
 
-# the 3-bit sweep keeps to the band, on a 0.25 GHz grid that holds both trim bands' edges
-BAND_SWEEP = "lin 78 24.25e9 43.5e9"
+# The 3-bit sweep runs 16 to 48 GHz on a 0.25 GHz grid that holds both trim
+# bands' edges, so the in-band figures keep the points they had on the band
+# alone.
+WIDE_SWEEP = "lin 129 16e9 48e9"
+
+
+def wide_phase_error(frequency, s21):
+    """Worst absolute phase error over the states from 16 to 48 GHz.
+
+    A sweep that stops short of either end is refused, because the figure
+    would then be that of a narrower band, in-band at worst.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    low, high = WIDE
+    if frequency.min() > low + 1.0 or frequency.max() < high - 1.0:
+        raise ValueError(f"the sweep runs {frequency.min() / 1e9:g} to {frequency.max() / 1e9:g} GHz and does "
+                         f"not cover {low / 1e9:g} to {high / 1e9:g} GHz, so wide_phase_error_deg is not taken")
+    wide = figures.band(frequency, low, high)
+    return float(np.max(np.abs(figures.phase_errors(s21[:, wide]))))
 
 
 def evaluate(frequency, s, codes, residual, reach=None, step=None):
-    """Figures at the chosen codes; the wide band, reach and step where the 2-bit bench gives them."""
+    """Figures at the chosen codes; reach and step where the 2-bit bench gives them."""
     s21 = s[:, :, 1, 0]
     inside = figures.band(frequency, design.F_LOW, design.F_HIGH)
     trimmed = np.zeros_like(inside)
     for low, high in BANDS:
         trimmed |= figures.band(frequency, low, high)
-    found = {"rms_phase_error_deg": float(np.max(figures.rms_phase_error(s21[:, trimmed])))}
+    found = {"rms_phase_error_deg": float(np.max(figures.rms_phase_error(s21[:, trimmed]))),
+             "wide_phase_error_deg": wide_phase_error(frequency, s21)}
     if reach is not None:
-        wide = figures.band(frequency, *WIDE)
-        found["wide_phase_error_deg"] = float(np.max(np.abs(figures.phase_errors(s21[:, wide]))))
         found["reach_deg"] = reach
         found["step_deg"] = step
     found.update({
@@ -68,15 +84,20 @@ def main(argv=None):
         phases, _ = rfdeck.table(folder, design.F_TRIM, path, codes=[trim.RESET_CODE])
         reset = phases[:, 0, :]
         reach = step = None
-        sweeps, swept = BAND_SWEEP, "24.25 to 43.5 GHz"
+        sweeps, swept = WIDE_SWEEP, "16 to 48 GHz"
 
     print("solving for codes with the committed table" + ("s" if args.bits == 3 else ""))
     codes, residual = trim.solve(reset, table, args.bits)
     print(f"codes {codes}, scan word {trim.scan_word(codes)}")
 
     print(f"sweeping {swept} at the chosen codes")
-    frequency, s = rfdeck.sweep(folder, "trimmed", codes, sweeps, path)
-    for name, value in evaluate(frequency, s, codes, residual, reach, step).items():
+    try:
+        frequency, s = rfdeck.sweep(folder, "trimmed", codes, sweeps, path)
+        found = evaluate(frequency, s, codes, residual, reach, step)
+    except (touchstone.TouchstoneError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

@@ -1,5 +1,6 @@
 """Trim solver"""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cistap import design, figures, trim
+from cistap import design, figures, rfdeck, trim, trim_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "touchstone"
@@ -213,3 +214,114 @@ def test_three_bit_command_says_out_of_range(tmp_path, capsys, say):
                       "--stage-table", str(tmp_path / "stage.csv")]) == 1
     captured = capsys.readouterr()
     assert "out of trim range" in captured.err and "(18 bits)" in captured.out
+
+
+# trim bench at three bits: the sweep at the chosen codes
+
+
+def sweep_grid(text):
+    """Points of an ngspice sweep 'lin N START STOP'."""
+    kind, points, low, high = text.split()
+    assert kind == "lin"
+    return np.linspace(float(low), float(high), int(points))
+
+
+def eight_states(frequency, planted):
+    """S21 of eight states 45 deg apart behind a common delay, with {(state, GHz): deg} added at single points."""
+    frequency = np.asarray(frequency, dtype=float)
+    s21 = 0.2 * np.exp(-2j * np.pi * frequency * 60e-12)[None, :] * np.exp(1j * np.radians(45.0 * np.arange(8)))[:, None]
+    for (state, ghz), degrees in planted.items():
+        point = np.isclose(frequency, ghz * 1e9, rtol=0, atol=1.0)
+        assert point.sum() == 1, f"no grid point at {ghz} GHz"
+        s21[state, point] *= np.exp(1j * np.radians(degrees))
+    s = np.full(s21.shape + (2, 2), 0.1, dtype=complex)
+    s[..., 1, 0] = s[..., 0, 1] = s21
+    return s
+
+
+def write_states(folder, name, frequency, s):
+    for state, matrices in enumerate(s):
+        lines = ["# Hz S RI R 50"]
+        for point, matrix in zip(frequency, matrices):
+            values = " ".join(f"{value.real:.9e} {value.imag:.9e}" for value in matrix.T.ravel())
+            lines.append(f"{point:.9e} {values}")
+        (folder / f"{name}_s{state}.s2p").write_text("\n".join(lines) + "\n")
+
+
+def simulator(monkeypatch, planted, trimmed_grid=None):
+    """Stand in for ngspice: each deck's sweep is written as eight states, the planted errors on the trimmed one."""
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nonexistent/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nonexistent/cells.spice")
+    sweeps = {}
+
+    def run(deck_text, folder, name):
+        sweeps[name] = re.search(r"(?m)^sp (lin \d+ \S+ \S+)$", deck_text)[1]
+        grid = sweep_grid(sweeps[name])
+        if name == "trimmed" and trimmed_grid is not None:
+            grid = trimmed_grid
+        write_states(Path(folder), name, grid, eight_states(grid, planted if name == "trimmed" else {}))
+        return ""
+
+    monkeypatch.setattr(rfdeck, "run", run)
+    return sweeps
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_three_bit_sweep_holds_every_edge(say):
+    grid = sweep_grid(trim_bench.WIDE_SWEEP)
+    say(f"3-bit sweep {trim_bench.WIDE_SWEEP}: {len(grid)} points")
+    for edge in (16e9, 24.25e9, 29.5e9, 37e9, 43.5e9, 48e9):
+        assert np.isclose(grid, edge, rtol=0, atol=1.0).any(), f"no point at {edge / 1e9:g} GHz"
+
+    # the band's 0.25 GHz points, on which the in-band figures were taken, are all still there
+    for point in np.arange(24.25e9, 43.5e9 + 1.0, 0.25e9):
+        assert np.isclose(grid, point, rtol=0, atol=1.0).any(), f"no point at {point / 1e9:g} GHz"
+
+
+@pytest.mark.parametrize("planted", [{(5, 18.0): 12.0, (2, 46.0): -7.0}, {(5, 18.0): 7.0, (2, 46.0): -12.0}],
+                         ids=["state5_worst", "state2_worst"])
+def test_wide_figure_takes_the_worst_state(planted, say):
+    say(f"eight states on the 3-bit grid with errors {planted} deg at (state, GHz) outside the bands")
+    grid = sweep_grid(trim_bench.WIDE_SWEEP)
+    found = trim_bench.evaluate(grid, eight_states(grid, planted), (4,) * 6, (0.1, 0.2))
+    say(f"wide {found['wide_phase_error_deg']:.4f} deg, in band {found['rms_phase_error_deg']:.4f} deg")
+    assert found["wide_phase_error_deg"] == pytest.approx(12.0, abs=1e-6)
+    assert found["rms_phase_error_deg"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wide_figure_keeps_to_16_to_48_ghz(say):
+    say("30 deg at 12 and 55 GHz on a 10 to 60 GHz grid lie outside; 9 deg at 16 GHz and 5 deg at 48 GHz count")
+    grid = np.linspace(10e9, 60e9, 201)
+    planted = {(3, 12.0): 30.0, (6, 55.0): -30.0, (7, 16.0): 9.0, (1, 48.0): -5.0}
+    found = trim_bench.evaluate(grid, eight_states(grid, planted), (4,) * 6, (0.1, 0.2))
+    assert found["wide_phase_error_deg"] == pytest.approx(9.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(24.25e9, 43.5e9), (16e9, 43.5e9), (24.25e9, 48e9)])
+def test_wide_figure_refuses_a_short_sweep(low, high, say):
+    say(f"a sweep from {low / 1e9:g} to {high / 1e9:g} GHz")
+    grid = np.arange(low, high + 1.0, 0.25e9)
+    with pytest.raises(ValueError, match="does not cover 16 to 48 GHz"):
+        trim_bench.evaluate(grid, eight_states(grid, {}), (4,) * 6, (0.1, 0.2))
+
+
+def test_trim3_prints_the_wide_figure(tmp_path, monkeypatch, capsys, say):
+    sweeps = simulator(monkeypatch, {(6, 18.0): -12.0, (3, 47.0): 4.0})
+    say("trim3 on eight simulated states, state 6 off by -12 deg at 18 GHz")
+    assert trim_bench.main(["--bits", "3", "--folder", str(tmp_path)]) == 0
+    found = printed(capsys.readouterr().out)
+    assert sweeps["trimmed"] == trim_bench.WIDE_SWEEP
+    assert found["wide_phase_error_deg"] == pytest.approx(12.0, abs=1e-3)
+    assert found["rms_phase_error_deg"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_trim3_fails_on_a_sweep_without_low_points(tmp_path, monkeypatch, capsys, say):
+    simulator(monkeypatch, {}, trimmed_grid=np.arange(24.25e9, 43.5e9 + 1.0, 0.25e9))
+    say("trim3 whose swept files hold nothing below 24.25 GHz")
+    assert trim_bench.main(["--bits", "3", "--folder", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert "does not cover 16 to 48 GHz" in captured.err
+    assert "wide_phase_error_deg =" not in captured.out and "rms_phase_error_deg =" not in captured.out
