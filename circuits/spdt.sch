@@ -16,14 +16,15 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=off0}
 C {ipin.sym} -400 -130 0 0 {name=p8 lab=off1}
 C {iopin.sym} -400 -100 0 0 {name=p9 lab=vss}
 T {hub match and DC return} 80 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 120 -300 0 0 {name=C1 model=cap_cmim w=7.1e-6 l=7.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -300 0 0 {name=C1 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
 N 120 -330 120 -350 {lab=port}
 C {lab_pin.sym} 120 -350 1 0 {name=l1 sig_type=std_logic lab=port}
 N 120 -270 120 -250 {lab=vss}
 C {lab_pin.sym} 120 -250 3 0 {name=l2 sig_type=std_logic lab=vss}
-T {77 fF: middle shunt of the
+T {59 fF: middle shunt of the
 two-section hub match, set with
-L0 and L1 at all five corners} 140 -260 0 0 0.2 0.2 {}
+L0 and L1 on the extracted cell
+at all five corners} 140 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 420 -300 0 0 {name=RB w=0.5e-6 l=31e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 420 -330 420 -350 {lab=port}
 C {lab_pin.sym} 420 -350 1 0 {name=l3 sig_type=std_logic lab=port}
