@@ -7,7 +7,7 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 
-LEAVES := sp4t trim_bank trim_bank_fine gate_driver spdt
+LEAVES := sp4t trim_bank trim_bank_fine gate_driver gate_driver_stage spdt
 APNS := apn_p90 apn_p45 apn_0 apn_m45
 
 .PHONY: all synth rebuilt netlists logic sparams trim trim-table blocks test signoff clean
@@ -26,7 +26,7 @@ trim-table: all
 
 # design-only block benches at tt: they print their figures and judge
 # nothing; sign-off judges the blocks through the benches in signoff/cistap.toml
-BLOCK_BENCHES := apn gate_driver trim_bank trim_bank_fine ctrl_scan
+BLOCK_BENCHES := apn gate_driver gate_driver_stage trim_bank trim_bank_fine ctrl_scan
 blocks: all
 	mkdir -p $(BUILD)/blocks
 	for bench in $(BLOCK_BENCHES); do \

@@ -1,7 +1,7 @@
-Gate driver block bench, two SP4T gate networks as load
+Gate driver bench on the 2-bit load
 
 .include build/xschem/gate_driver.spice
-.include build/xschem/sp4t.spice
+.include build/extracted/sp4t.spice
 .include sg13g2_stdcell.spice
 
 * set the corner for hand runs
@@ -9,19 +9,15 @@ Gate driver block bench, two SP4T gate networks as load
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=1.2
-.options method=gear reltol=1e-4
 
-* feed the driver from its own source, for its static current
-Vdd vdd 0 {vdd}
-Vdrv vdd_drv 0 {vdd}
-
-* drive the input from a decoder nor2, select high from 1 to 16 ns
-Vphase phase 0 pwl 0 {vdd} 1n {vdd} 1.05n 0 16n 0 16.05n {vdd}
+* decode the select with the 2-bit logic's weakest cell
+* The 2-bit selects come from nor2, nor2b and and2 cells of the logic, whose
+* nor2 has the weakest pull-up.
 Xdecoder sel phase 0 vdd 0 sg13g2_nor2_1
 
 Xdut sel on off vdd_drv 0 gate_driver
 
-* load with both switches of path 0, RF nodes at 0 V as in the macro
+* load with both SP4Ts of path 0, RF nodes at 0 V as in the macro
 Xsw_in 0 0 0 0 0 0 on 0 0 0 off vdd vdd vdd 0 sp4t
 Xsw_out 0 0 0 0 0 0 on 0 0 0 off vdd vdd vdd 0 sp4t
 
@@ -29,51 +25,7 @@ Xsw_out 0 0 0 0 0 0 on 0 0 0 off vdd vdd vdd 0 sp4t
 Xwire_on on 0 cparasitic c=6f
 Xwire_off off 0 cparasitic c=6f
 
-.control
-set num_threads=1
-save vdd sel on off xsw_in.gs0 i(vdrv)
-tran 2p 32n
-
-* measure delays from the decoder output and edges from 10 to 90 %
-* Raw measures go to /dev/null, so the log holds only the figures below.
-let supply = v(vdd)[0]
-let half = supply / 2
-meas tran on_rise_delay trig v(sel) val=$&half rise=1 targ v(on) val=$&half rise=1 > /dev/null
-meas tran on_fall_delay trig v(sel) val=$&half fall=1 targ v(on) val=$&half fall=1 > /dev/null
-meas tran off_fall_delay trig v(sel) val=$&half rise=1 targ v(off) val=$&half fall=1 > /dev/null
-meas tran off_rise_delay trig v(sel) val=$&half fall=1 targ v(off) val=$&half rise=1 > /dev/null
-let low = 0.1 * supply
-let high = 0.9 * supply
-meas tran on_rise_edge trig v(on) val=$&low rise=1 targ v(on) val=$&high rise=1 > /dev/null
-meas tran on_fall_edge trig v(on) val=$&high fall=1 targ v(on) val=$&low fall=1 > /dev/null
-meas tran off_rise_edge trig v(off) val=$&low rise=1 targ v(off) val=$&high rise=1 > /dev/null
-meas tran off_fall_edge trig v(off) val=$&high fall=1 targ v(off) val=$&low fall=1 > /dev/null
-
-* measure the series gate time constant, on edge to 63 % of the swing
-let rising = 0.632 * supply
-let falling = 0.368 * supply
-meas tran gate_rise_tau trig v(on) val=$&half rise=1 targ v(xsw_in.gs0) val=$&rising rise=1 > /dev/null
-meas tran gate_fall_tau trig v(on) val=$&half fall=1 targ v(xsw_in.gs0) val=$&falling fall=1 > /dev/null
-
-* measure the static current in both states
-* The gate capacitance is nonlinear and its tail through 10 kOhm still
-* draws tens of nA 6 ns after an edge at ss_cold, so the windows end 15 ns
-* after each edge.
-meas tran current_selected avg i(vdrv) from=15n to=16n > /dev/null
-meas tran current_idle avg i(vdrv) from=31n to=32n > /dev/null
-
-let gate_driver_on_delay_ps = 1e12 * max(on_rise_delay, on_fall_delay)
-let gate_driver_off_delay_ps = 1e12 * max(off_rise_delay, off_fall_delay)
-let gate_driver_on_edge_ps = 1e12 * max(on_rise_edge, on_fall_edge)
-let gate_driver_off_edge_ps = 1e12 * max(off_rise_edge, off_fall_edge)
-let gate_rc_tau_ns = 1e9 * max(gate_rise_tau, gate_fall_tau)
-let gate_driver_static_na = 1e9 * max(abs(current_selected), abs(current_idle))
-echo "gate_driver_on_delay_ps = $&gate_driver_on_delay_ps"
-echo "gate_driver_off_delay_ps = $&gate_driver_off_delay_ps"
-echo "gate_driver_on_edge_ps = $&gate_driver_on_edge_ps"
-echo "gate_driver_off_edge_ps = $&gate_driver_off_edge_ps"
-echo "gate_rc_tau_ns = $&gate_rc_tau_ns"
-echo "gate_driver_static_na = $&gate_driver_static_na"
-.endc
+* supplies, select edge and figures shared with the stage's load
+.include benches/gate_driver.inc
 
 .end

@@ -4,6 +4,7 @@
 .include ../build/xschem/trim_bank.spice
 .include ../build/xschem/trim_bank_fine.spice
 .include ../build/xschem/gate_driver.spice
+.include ../build/xschem/gate_driver_stage.spice
 .include ../build/xschem/spdt.spice
 .include ../models/passives.spice
 .include ../circuits/cistap3.spice

@@ -3,7 +3,7 @@
 .include ../build/xschem/spdt.spice
 .include ../build/xschem/trim_bank.spice
 .include ../build/xschem/trim_bank_fine.spice
-.include ../build/xschem/gate_driver.spice
+.include ../build/xschem/gate_driver_stage.spice
 .include ../models/passives.spice
 .include ../circuits/stage180_rf.spice
 

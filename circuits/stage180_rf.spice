@@ -1,7 +1,7 @@
 * CISTAP 180-degree stage
 
-* The leaf cells spdt, trim_bank, trim_bank_fine and gate_driver come from
-* their xschem netlists, and the coils, lines and tap wires from
+* The leaf cells spdt, trim_bank, trim_bank_fine and gate_driver_stage come
+* from their netlists, and the coils, lines and tap wires from
 * models/passives.spice, which the deck includes, as in cistap_rf.
 .include spdt_matched.spice
 .include apn180_p135.spice
@@ -10,8 +10,10 @@
 .subckt stage180_rf rf_in rf_out sel0 sel1 t4_0 t4_1 t4_2 t5_0 t5_1 t5_2 vdd vss
 
 * gate drivers, one per path, each driving both switches
-Xdrv0 sel0 on0 off0 vdd vss gate_driver
-Xdrv1 sel1 on1 off1 vdd vss gate_driver
+* Each drive net runs about 1 mm past the lines to both SPDTs, so the stage
+* takes the larger driver size.
+Xdrv0 sel0 on0 off0 vdd vss gate_driver_stage
+Xdrv1 sel1 on1 off1 vdd vss gate_driver_stage
 
 * input and output switches, mirrored
 Xsw_in rf_in a0 a1 on0 on1 off0 off1 vss spdt_matched

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MU0 = 4e-7 * math.pi
 
 # drawn cells and their instances in the macro
-DRAWN = {"sp4t": 2, "trim_bank": 2, "trim_bank_fine": 2}
+DRAWN = {"sp4t": 2, "trim_bank": 2, "trim_bank_fine": 2, "gate_driver": 4}
 
 # octagonal spiral on TopMetal2, modified Wheeler constants
 K1, K2 = 2.25, 3.55
@@ -23,9 +23,6 @@ COIL_CLEARANCE_UM = 15.0
 # 50 Ohm line on TopMetal2 over Metal1, with a ground gap each side
 LINE_WIDTH_UM, LINE_GAP_UM = 10.0, 10.0
 MIM_ENCLOSURE_UM = 1.0
-
-# four gate drivers, a few inverters each
-GATE_DRIVER_UM2 = 4 * 60.0
 
 
 def wheeler_inductance(outer_um, turns):
@@ -111,19 +108,19 @@ def main(argv=None):
         print(f"{cell}_um2 = {drawn[cell]:.0f} (x{count})")
     print(f"drawn_core_um2 = {core:.0f}")
 
-    print("estimating the coils, capacitors and lines outside the core, and the gate drivers")
+    print("estimating the coils, capacitors and lines outside the core")
     sources = [(ROOT / "circuits" / f"{name}.spice", 1) for name in ("apn_p90", "apn_p45", "apn_0", "apn_m45")]
     sources.append((ROOT / "circuits" / "sp4t_matched.spice", 2))
     coils, capacitors = passives(sources)
     coil_area = sum((coil_outer_um(henry) + 2 * COIL_CLEARANCE_UM) ** 2 for henry in coils)
     mim_area = sum((w + 2 * MIM_ENCLOSURE_UM) * (l + 2 * MIM_ENCLOSURE_UM) for w, l in capacitors)
     line_area = 8 * 150.0 * (LINE_WIDTH_UM + 2 * LINE_GAP_UM)
-    logic = logic_area(args.signoff) + GATE_DRIVER_UM2
+    logic = logic_area(args.signoff)
     print(f"coils = {len(coils)}, largest outer size {max(map(coil_outer_um, coils)):.0f} um")
     print(f"coil_um2 = {coil_area:.0f}")
     print(f"network_mim_um2 = {mim_area:.0f}")
     print(f"line_um2 = {line_area:.0f}")
-    print(f"logic_and_drivers_um2 = {logic:.0f}")
+    print(f"logic_um2 = {logic:.0f}")
     total = core + coil_area + mim_area + line_area + logic
     print(f"macro_footprint_sum_um2 = {total:.0f}")
     return 0

@@ -18,7 +18,7 @@ PASSIVES = ROOT / "models" / "passives.spice"
 OSDI_DIR = ROOT / "build" / "model"
 STATES = 4
 CODES = 8
-DRAWN = ("sp4t", "trim_bank", "trim_bank_fine")
+DRAWN = ("sp4t", "trim_bank", "trim_bank_fine", "gate_driver", "gate_driver_stage")
 MAX_POINTS = 2000
 
 # Verilog-A file, its module and the model card name in the decks

@@ -14,7 +14,7 @@ from . import touchstone
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("sp4t", "trim_bank", "trim_bank_fine", "gate_driver")
-DRAWN = ("sp4t", "trim_bank", "trim_bank_fine")
+DRAWN = ("sp4t", "trim_bank", "trim_bank_fine", "gate_driver", "gate_driver_stage", "spdt")
 STATES = 4
 
 # typical kit corner, for runs outside sign-off
@@ -67,9 +67,9 @@ class RfPath:
 
 
 TWO_BIT = RfPath("cistap_rf", "cistap_rf.spice", LEAVES, ((("sel0", "sel1", "sel2", "sel3"), (0, 1, 2, 3)),))
-STAGE = RfPath("stage180_rf", "stage180_rf.spice", ("spdt", "trim_bank", "trim_bank_fine", "gate_driver"),
+STAGE = RfPath("stage180_rf", "stage180_rf.spice", ("spdt", "trim_bank", "trim_bank_fine", "gate_driver_stage"),
                ((("sel0", "sel1"), (4, 5)),))
-THREE_BIT = RfPath("cistap3_rf", "cistap3_rf.spice", LEAVES + ("spdt",),
+THREE_BIT = RfPath("cistap3_rf", "cistap3_rf.spice", LEAVES + ("spdt", "gate_driver_stage"),
                    (TWO_BIT.groups[0], (("sel180_0", "sel180_1"), (4, 5))))
 PATHS = {2: TWO_BIT, 3: THREE_BIT}
 

@@ -8,9 +8,10 @@ from . import design, figures, rfdeck, trim
 
 SOURCES = {
     "path": (rfdeck.TWO_BIT, trim.TABLE, [
-        "# The 2-bit path: the SP4T and banks as extracted, the gate drivers from their schematic."]),
+        "# The 2-bit path: the SP4T, banks and gate drivers as extracted."]),
     "stage": (rfdeck.STAGE, trim.STAGE_TABLE, [
-        "# The 180-degree stage alone: the banks as extracted, the SPDT and gate drivers from their schematics.",
+        "# The 180-degree stage alone: the SPDT, the banks and the stage's gate drivers (gate_driver_stage) "
+        "as extracted.",
         "# The state column names the bank, 4 on the +135-degree path and 5 on the reference path."]),
 }
 

@@ -10,6 +10,6 @@ $(BUILD)/trim_table/trim_table.csv: $(EXTRACTED) $(BUILD)/xschem/gate_driver.spi
   circuits/sp4t_matched.spice models/passives.spice $(APNS:%=circuits/%.spice) $(TABLE_CODE)
 	$(PYTHON) -m cistap.trim_table --of path --out $@ --folder $(@D)
 
-$(BUILD)/trim_table/trim_table_stage.csv: $(EXTRACTED) $(BUILD)/xschem/gate_driver.spice $(BUILD)/xschem/spdt.spice \
+$(BUILD)/trim_table/trim_table_stage.csv: $(EXTRACTED) $(BUILD)/xschem/gate_driver_stage.spice $(BUILD)/xschem/spdt.spice \
   circuits/stage180_rf.spice circuits/spdt_matched.spice models/passives.spice circuits/apn180_*.spice $(TABLE_CODE)
 	$(PYTHON) -m cistap.trim_table --of stage --out $@ --folder $(@D)

@@ -15,6 +15,7 @@ REQUIRED = [
     "build/xschem/trim_bank.spice",
     "build/xschem/trim_bank_fine.spice",
     "build/xschem/gate_driver.spice",
+    "build/xschem/gate_driver_stage.spice",
     "build/xschem/spdt.spice",
     "build/logic/cistap_ctrl.spice",
     "models/passives.spice",

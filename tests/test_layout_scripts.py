@@ -9,13 +9,24 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Each script that reads its sizes from the environment, with the sizes that
-# mk/layout.mk gives one of its cells. A new script is one more line.
-SCRIPTS = {
-    "layout/trim_bank.tcl": {"BANK_CELL": "trim_bank", "BANK_UNIT_UM": "4.5", "BANK_FINGERS": "10"},
+# Each cell whose script reads its sizes from the environment, with the
+# sizes that mk/layout.mk gives it. A new cell is one more line.
+GATE_DRIVER = ("GATE_DRIVER_CELL", "GATE_DRIVER_L_UM", "GATE_DRIVER_MP1_W_UM", "GATE_DRIVER_MP1_FINGERS",
+               "GATE_DRIVER_MN1_W_UM", "GATE_DRIVER_MN1_FINGERS", "GATE_DRIVER_MP2_W_UM", "GATE_DRIVER_MP2_FINGERS",
+               "GATE_DRIVER_MN2_W_UM", "GATE_DRIVER_MN2_FINGERS")
+
+
+def driver(*values):
+    return dict(zip(GATE_DRIVER, values, strict=True))
+
+
+CELLS = {
+    "trim_bank": ("layout/trim_bank.tcl", {"BANK_CELL": "trim_bank", "BANK_UNIT_UM": "4.5", "BANK_FINGERS": "10"}),
+    "gate_driver": ("layout/gate_driver.tcl", driver("gate_driver", "0.13", "3", "2", "1.5", "1", "4", "2", "2", "1")),
+    "gate_driver_stage": ("layout/gate_driver.tcl", driver("gate_driver_stage", "0.13", "12", "8", "9", "6", "16", "8", "10", "5")),
 }
 
-CASES = [(script, name, how) for script, sizes in SCRIPTS.items() for name in sizes for how in ("unset", "empty")]
+CASES = [(cell, name, how) for cell, (_, sizes) in CELLS.items() for name in sizes for how in ("unset", "empty")]
 
 
 @pytest.fixture(scope="module")
@@ -32,11 +43,12 @@ def magic_command():
     return [magic, "-dnull", "-noconsole", "-rcfile", str(rc)]
 
 
-@pytest.mark.parametrize("script, name, how", CASES, ids=[f"{Path(s).stem}-{n}-{h}" for s, n, h in CASES])
-def test_script_stops_without_a_size(script, name, how, magic_command, tmp_path, say):
-    say(f"{script} with {name} {how}")
-    environment = {key: value for key, value in os.environ.items() if key not in SCRIPTS[script]}
-    environment.update(SCRIPTS[script])
+@pytest.mark.parametrize("cell, name, how", CASES, ids=[f"{c}-{n}-{h}" for c, n, h in CASES])
+def test_script_stops_without_a_size(cell, name, how, magic_command, tmp_path, say):
+    script, sizes = CELLS[cell]
+    say(f"{script} for {cell} with {name} {how}")
+    environment = {key: value for key, value in os.environ.items() if key not in sizes}
+    environment.update(sizes)
     if how == "unset":
         del environment[name]
     else:
