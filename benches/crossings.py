@@ -16,6 +16,10 @@ CONFIGS = {
     "sp4t": "signoff/sp4t.toml",
     "trim_bank": "signoff/trim_bank.toml",
     "trim_bank_fine": "signoff/trim_bank_fine.toml",
+    "spdt": "signoff/spdt.toml",
+    "gate_driver": "signoff/gate_driver.toml",
+    "gate_driver_stage": "signoff/gate_driver_stage.toml",
+    **{bench: "signoff/cistap3.toml" for bench in ("sparams3", "trim3", "stage180", "walk3", "idle3")},
 }
 MAIN_CONFIG = "signoff/cistap.toml"
 
@@ -42,11 +46,11 @@ def scale_coils(tree, network, factor):
     path.write_text(scaled)
 
 
-def coil_spread(network):
-    """+3 % on every coil of one network and -3 % on the reference network's."""
+def coil_spread(network, reference="apn_p90"):
+    """+3 % on every coil of one network and -3 % on its reference network's."""
     def edit(tree):
         scale_coils(tree, network, 1.03)
-        scale_coils(tree, "apn_p90", 0.97)
+        scale_coils(tree, reference, 0.97)
     return edit
 
 
@@ -60,6 +64,7 @@ CASES = {
     "coil_spread_p45": ("tt", coil_spread("apn_p45")),
     "coil_spread_0": ("tt", coil_spread("apn_0")),
     "coil_spread_m45": ("tt", coil_spread("apn_m45")),
+    "coil_spread_stage": ("tt", coil_spread("apn180_p135", "apn180_ref")),
 }
 
 

@@ -22,6 +22,7 @@ def driver(*values):
 
 CELLS = {
     "trim_bank": ("layout/trim_bank.tcl", {"BANK_CELL": "trim_bank", "BANK_UNIT_UM": "4.5", "BANK_FINGERS": "10"}),
+    "spdt": ("layout/spdt.tcl", {"SPDT_SERIES_FINGERS": "19", "SPDT_SHUNT_FINGERS": "5", "SPDT_GATE_RESISTOR_UM": "3", "SPDT_BLEED_UM": "31", "SPDT_CAP_UM": "6.2"}),
     "gate_driver": ("layout/gate_driver.tcl", driver("gate_driver", "0.13", "3", "2", "1.5", "1", "4", "2", "2", "1")),
     "gate_driver_stage": ("layout/gate_driver.tcl", driver("gate_driver_stage", "0.13", "12", "8", "9", "6", "16", "8", "10", "5")),
 }
