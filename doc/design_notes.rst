@@ -320,3 +320,40 @@ Logic netlist removed as an intermediate
   make took ``build/logic/cistap3_ctrl.v`` for an intermediate file of its
   pattern rule and deleted it after writing the SPICE netlist, which left the
   netlist test without its input. The file is now marked secondary.
+
+Passive models defined twice in the 3-bit decks
+  ``cistap_rf`` and ``stage180_rf`` each included ``models/passives.spice``,
+  so every deck of the 3-bit path defined the coil, line and tap-wire models
+  twice and ngspice warned on each. ngspice kept the first copy, so no
+  figure moved. The decks now include the models once, beside the leaf
+  netlists, and a test counts each model's definitions in every deck.
+
+Trimmed error below the stage's band
+  From 16 to about 17.75 GHz the 3-bit error after trim passes 22.5 deg at
+  the fast corners (38.4 deg at ff_cold, state 7, 16 GHz). The stage's
+  aligned band begins at 21.5 GHz and moves about 5 % up with the bcs
+  capacitors, so the stage adds about 24 deg at 16 GHz to the 2-bit path's
+  15 deg. From 20 to 48 GHz the worst is 7.8 deg. The 16 to 48 GHz row is a
+  stretch row, and the binding bands are not traded for it.
+
+2-bit gate driver too slow on the stage's load
+  Drawn and extracted, the 2-bit gate driver took 0.653 ns at ss_hot from
+  its input to the drive nets of the 180-degree stage, against its 0.3 ns
+  share of the settling budget. It was sized for the 2-bit macro's 6 fF
+  drive nets, and each stage net carries about 100 fF of wire to both SPDTs.
+  A larger driver would slow the 2-bit decoder's nor2 and leak more, and a
+  driver beside each switch left the 1 mm run to the logic's inv_1 and gave
+  0.44 to 0.48 ns. The stage has its own size, ``gate_driver_stage``, drawn
+  by the same script, and the 2-bit macro keeps its driver.
+
+Stage driver scaled at 2 to 1
+  Scaling both inverters of the stage driver at a p to n ratio of 2 stopped
+  improving at 0.28 ns, because the worst edge is the select's rise from the
+  inv_1's weak pull-up, which a wider first inverter slows further. Ratios
+  of 1.33 in the first inverter and 1.6 in the second balance the on edges
+  at 0.269 ns on the schematic with less gate width.
+
+Driver script deleted the other size's cells
+  The driver script removed ``gate_driver_*.mag`` before drawing, which also
+  matched the stage size's cells in the shared layout folder. Each file is
+  now deleted by name.

@@ -199,9 +199,9 @@ and the test or run that covers it. R19 to R26 come from a reading of the
      - walk3 runs state 0 from reset, then 4 (phase[2] alone) and 3 (all three
        bits), and settle_ns is the worse of both edge kinds. The 2-bit's own
        edges stay with walk at every corner.
-     - walk3 figures ``settle_ns`` (row ``phase_settling`` of
-       ``signoff/cistap3.toml``); the 3-bit logic bench checks sel and sel180
-       across 011 to 100 and 111 to 000
+     - walk3 figures ``settle_ns`` at all five corners (locked row
+       ``phase_settling`` of the 3-bit table); the 3-bit logic bench checks
+       sel and sel180 across 011 to 100 and 111 to 000
    * - R20
      - The loss budget of the cascade did not close against its own 18 dB row
        once the interstage standing wave was counted (18.2 to 18.5 dB).
@@ -227,7 +227,9 @@ and the test or run that covers it. R19 to R26 come from a reading of the
      - serious
      - sparams3, trim3 and stage180 at five corners, walk3 at tt, ss_cold and
        ff_hot, idle3 at tt, each row giving its reason; walk3's dwell and step
-       compared once at tt; CI timed on two cores.
+       compared once at tt; CI timed on two cores. Once the 3-bit rows were
+       locked, walk3 runs at all five corners, and CI is held to 30 minutes
+       on its eight cores with the two-core time recorded.
      - README, section Run time
    * - R23
      - A bit-count parameter on ``cistap_ctrl`` would add ports to the 2-bit
