@@ -246,3 +246,79 @@ ss_fastpass_hot pairs the highest on resistance with the smallest C1 and
 hub capacitance, which the sign-off corners never combine, so the match
 cannot hold both. The product keeps its coils and devices, and both cases
 stay in ``signoff/pending`` with these figures.
+
+The 180-degree stage
+--------------------
+
+The 3-bit stage was run at the three corner crossings with the drawn SPDT,
+the drawn stage driver and the drawn 2-bit core, all extracted, on the tree
+of commit e176371 (SPDT match L0 95 pH, L1 250 pH, LT 140 pH, C1 59 fF).
+Each case ran the SPDT's own bench, the stage driver's bench, the stage
+alone and the whole 3-bit path:
+
+.. code-block:: none
+
+   python3 benches/crossings.py CASE spdt gate_driver_stage stage180 sparams3
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Case
+     - SPDT return loss dB
+     - SPDT loss dB
+     - driver delay ns
+     - stage S11 / S22 dB
+     - stage loss dB
+     - phase error deg
+     - loss dB
+     - S11 / S22 dB
+   * - ss_fastpass_hot
+     - -13.83
+     - 2.16
+     - 0.258
+     - -12.49 / -12.50
+     - 6.78
+     - 8.92
+     - 16.48
+     - -9.07 / -10.74
+   * - ff_slowpass_cold
+     - -16.69
+     - 1.53
+     - 0.103
+     - -14.69 / -12.98
+     - 5.66
+     - 6.65
+     - 13.84
+     - -11.69 / -12.67
+   * - ff_hot_low
+     - -13.86
+     - 2.00
+     - 0.149
+     - -13.68 / -13.69
+     - 6.41
+     - 7.89
+     - 15.49
+     - -10.20 / -11.99
+
+The last three columns are the whole 3-bit path over the eight states at
+codes 0, 4, 7 and the mixed codes. Every row of the 3-bit specification that
+the path can meet holds at the three crossings (phase error 22.5 deg, gain
+error 0.65 dB at most against 1.0 dB, S11 and S22 -8 dB), and the loss stays
+within the 18 dB budget. The misses are against the stage's own rows and
+budgets:
+
+- At ss_fastpass_hot the SPDT loses 2.16 dB against its 2.1 dB row, the
+  stage reflects -12.49 dB against -13.3 dB, and the cascade's S11 reaches
+  -9.07 dB against the -10 dB budget. As in the 2-bit path, the slow
+  transistors' on resistance meets the smaller fast-corner C1 and wiring
+  capacitance, which the sign-off corners never combine. The case stands in
+  ``signoff/pending`` as ``crossing3_ss_fastpass_hot``.
+- At ff_slowpass_cold the stage's S22 reaches -12.98 dB against -13.3 dB.
+  It stands in ``signoff/pending`` as ``crossing3_ff_slowpass_cold``.
+- The SPDT alone stays between -13.8 and -16.7 dB, short of its -17 dB
+  budget as at the sign-off corners.
+
+The stage driver holds its 0.3 ns row at every crossing. Walk3, idle3 and
+trim3 were not run at the crossings, and no mend of the two stage cases was
+tried.

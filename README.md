@@ -184,8 +184,9 @@ as `make synth` prints them, and from `benches/trim_bank.sp` and
 
 ## Layout
 
-The drawn core is the SP4T, placed at input and output, and the two bank
-sizes. `make layout` runs one Magic Tcl script per cell under `layout/` on the
+The drawn core is the SP4T, placed at input and output, the two bank sizes
+and the gate driver, and the 3-bit stage adds the SPDT and a larger driver
+size. `make layout` runs one Magic Tcl script per cell under `layout/` on the
 kit's own device generators and writes `build/layout/CELL.gds`, which
 `layout/finish_gds.py` completes with the resistor layers that Magic leaves
 out. `make pex` writes the extracted netlists (capacitance only) to
@@ -198,6 +199,9 @@ no inductor model.
 | `sp4t` | `layout/sp4t.tcl` | one arm (30 um series and 20 um shunt device in 2.5 um fingers, gate resistors beside them) placed four times around a TopMetal1 and TopMetal2 hub, C1, the port bleed and a substrate ring | `signoff/sp4t.toml`, return loss at the port and the on throw |
 | `trim_bank` | `layout/trim_bank.tcl` | 4.5 um cap_cmim units with 10-finger switches in a row, 4 2 4 1 4 2 4 between two dummies, bias resistors beside the switches | `signoff/trim_bank.toml`, code-step non-linearity |
 | `trim_bank_fine` | the same script | 3.2 um units with 6-finger switches | `signoff/trim_bank_fine.toml`, the same row |
+| `gate_driver` | `layout/gate_driver.tcl` | two inverters (MP1 3 um in 2 fingers, MN1 1.5 um, MP2 4 um in 2 fingers, MN2 2 um), an NWell tap row to vdd and a substrate tap row to vss | `signoff/gate_driver.toml`, delay from the input to on and off on the 2-bit load |
+| `gate_driver_stage` | the same script | the same two inverters, 12 and 9 um then 16 and 10 um | `signoff/gate_driver_stage.toml`, the same delay on the stage's load |
+| `spdt` | `layout/spdt.tcl` | the SP4T's arm (`layout/arm.tcl`, 19 series and 5 shunt fingers of 2.5 um) and its mirror image about a TopMetal1 and TopMetal2 hub, C1 59 fF, the port bleed and a substrate ring | `signoff/spdt.toml`, on-path loss at 43.5 GHz |
 
 The match coils L0, L1 and LT outside the SP4T are tuned on the extracted
 cell, whose hub holds about 90 fF with every path off. The drawn SP4T is
@@ -283,8 +287,8 @@ frequency, and exits with "out of trim range" when a residual exceeds 7 deg.
 Shift the scan word in with `scan_en` high, first bit first: the first bit
 lands in trim3[2] and the twelfth in trim0[0]. The command also prints the
 word's length. `make trim-table` remakes the sensitivity table
-`cistap/trim_table.csv` at the typical corner on the drawn SP4T and banks as
-extracted, with the gate drivers from their schematic. An earlier table came
+`cistap/trim_table.csv` at the typical corner on the drawn SP4T, banks and
+gate drivers as extracted. An earlier table came
 from the schematic leaves, where the full-size bank steps about 30 % further
 at code 0 than as drawn, so the solver under-corrected the part.
 
@@ -354,9 +358,10 @@ four codes.
 | block | what it is |
 |---|---|
 | `apn180_p135`, `apn180_ref` | 4th-order networks from `make synth`, aligned by the 2-bit procedure with the +135 network's lower band edge on the reference's. delta 0.015 rad, centre 32.5 GHz, aligned band 21.5 to 49.2 GHz (23.0 to 46.0 GHz with the capacitor corners), Q_pole of apn180_p135 0.667, k 0.384 (apn180_p135) and 0.269 (apn180_ref). Realised relative ripple 1.94 deg, 1.81 and 2.07 deg with every capacitor at 0.9 and 1.1 times its value |
-| `spdt` | xschem leaf (`circuits/spdt.sch`): 47.5 um series devices in 19 fingers, 12.5 um shunt devices, C1 77 fF and the port bleed |
-| `spdt_matched` | the SPDT with L0 116 pH, L1 292 pH and 170 pH at each throw, and the estimated wire loads that stand for its layout |
-| `stage180_rf` | two `spdt_matched`, 400 um of line on each side of each network, `trim_bank` on the Cb2 tap of apn180_p135 and `trim_bank_fine` on the Cb1 tap of apn180_ref, two gate drivers |
+| `spdt` | drawn leaf (`circuits/spdt.sch`, `layout/spdt.tcl`): 47.5 um series devices in 19 fingers, 12.5 um shunt devices, C1 59 fF and the port bleed |
+| `spdt_matched` | the SPDT with L0 95 pH, L1 250 pH and 140 pH at each throw, tuned on the extracted cell |
+| `gate_driver_stage` | drawn leaf (`circuits/gate_driver_stage.sch`, drawn by `layout/gate_driver.tcl`): the two inverters of `gate_driver`, the first 9 um n and 12 um p, the second 10 um n and 16 um p |
+| `stage180_rf` | two `spdt_matched`, 400 um of line on each side of each network, `trim_bank` on the Cb2 tap of apn180_p135 and `trim_bank_fine` on the Cb1 tap of apn180_ref, two `gate_driver_stage` |
 | `cistap3_rf`, `cistap3` | `cistap_rf`, a 500 um interstage line and `stage180_rf`; with the `cistap3_ctrl` netlist |
 
 The reference takes the fine bank because the full-size bank on its Cb1 tap
@@ -382,7 +387,7 @@ It stops with "out of trim range" when a residual exceeds 7 deg, and stops
 naming the files when any of the eight is missing. The solver predicts each
 state from its own 2-bit bank and its stage bank, with the committed tables
 `cistap/trim_table.csv` and `cistap/trim_table_stage.csv` (the stage alone,
-with the SPDT from its schematic), and searches all 8^6 code sets. Among sets
+every cell extracted), and searches all 8^6 code sets. Among sets
 within 0.1 deg of the best residual, the one whose stage codes lie nearest 4
 wins, because it keeps the stage's two paths at equal loss.
 
@@ -466,9 +471,10 @@ wire always matches the one the networks instantiate.
 
 `signoff run signoff/cistap.toml` runs every bench at every corner of the
 specification on the extracted SP4T and banks and holds each figure to its
-limit. `signoff/sp4t.toml`, `signoff/trim_bank.toml` and
-`signoff/trim_bank_fine.toml` hold each drawn cell to DRC, LVS and its own
-row, and CI runs them alongside the main configuration. Rows that are not met
+limit. `signoff/sp4t.toml`, `signoff/trim_bank.toml`,
+`signoff/trim_bank_fine.toml`, `signoff/gate_driver.toml`,
+`signoff/gate_driver_stage.toml` and `signoff/spdt.toml` hold each drawn cell
+to DRC, LVS and its own row, and CI runs them alongside the main configuration. Rows that are not met
 yet stand in `signoff/pending` with their reason, and CI prints that list.
 
 Beside the transistor benches, the main configuration holds four commands.
@@ -486,8 +492,8 @@ violations. The last two simulate no corner.
 `signoff/cistap3.toml` holds the 3-bit rows (section 3-bit mode), and CI runs
 it beside the 2-bit configuration.
 
-Six planted faults check that the checks bite, four in the 2-bit
-configuration and two in the 3-bit one. Each is a patch under `tests/faults/`
+Seven planted faults check that the checks bite, four in the 2-bit
+configuration, two in the 3-bit one and one in the SPDT's. Each is a patch under `tests/faults/`
 that sign-off applies to a copy of the project:
 
 | fault | patch | must fail |
@@ -498,6 +504,7 @@ that sign-off applies to a copy of the project:
 | the decoder indexes sel with the inverted phase word | `decoder_index_inverted.patch` | row `logic_failures` |
 | the stage's output SPDT takes the on and off drives of path 0 the wrong way round | `stage_spdt_drives_swapped.patch` | row `stage_return_loss` of `cistap3` |
 | the 3-bit decode swaps the stage's two states (sel180[0] and sel180[1]) | `stage_states_swapped.patch` | row `logic_failures` of `cistap3` |
+| a Metal1 strap joins the two series gate resistors of the SPDT's mirrored arms | `spdt_series_gates_joined.patch` | LVS of `spdt` |
 
 The crossings of the specification's ranges beyond the five corners are run
 outside CI with `benches/crossings.py`, and `doc/crossings.rst` keeps each
