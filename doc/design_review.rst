@@ -209,7 +209,8 @@ and the test or run that covers it. R19 to R26 come from a reading of the
      - SPDT on-path loss of at most 2.1 dB, the stage at 7.3 dB, and the
        standing wave carried: 9.9 + 7.3 + 0.2 + 0.56 = 17.96 dB.
      - rows ``insertion_loss_budget`` and ``insertion_loss_28ghz_budget`` at
-       codes 0, 4, 7 and the mixed codes; stage180 ``stage_loss_43g5_db``
+       codes 0, 4, 7 and the mixed codes; stage180 ``stage_loss_43g5_db``;
+       row ``spdt_loss`` (2.1 dB) of ``signoff/spdt.toml`` on the drawn SPDT
    * - R21
      - A -14 dB stage input against a -10 dB stage output is not credible for a
        symmetric stage, and the interstage wave of two states then takes the
@@ -219,8 +220,11 @@ and the test or run that covers it. R19 to R26 come from a reading of the
      - Both stage ports at -13.3 dB over both paths and codes 0, 4, 7, the
        SPDT alone at -17 dB, and sparams3 also runs mixed codes (the 2-bit's
        banks at 0 with the stage's at 7, and the reverse).
-     - row ``stage_return_loss`` (stage180 bench); sparams3 rows
-       ``phase_error``, ``s11`` and ``s22`` over the mixed codes
+     - row ``stage_return_loss`` (stage180 bench) on the extracted SPDT;
+       sparams3 rows ``phase_error``, ``s11`` and ``s22`` over the mixed
+       codes; the SPDT's own -17 dB, judged by ``benches/spdt.sp`` on the
+       extracted cell, is unmet and listed in ``signoff/pending`` with three
+       recorded attempts
    * - R22
      - The 3-bit configuration at five corners would take CI past 120 minutes
        on two cores.
