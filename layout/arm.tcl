@@ -82,3 +82,13 @@ proc arm {prefix series_fingers shunt_fingers gate_length} {
     save ${prefix}_arm
     return $resistor_x
 }
+
+# tie a substrate ring to vss along the centre line x0 y0 x1 y1
+proc ring {x0 y0 x1 y1} {
+    foreach {layer width} {ptap 0.3 ptapc 0.15 m1 0.4} {
+        rect [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y0 + $width}] $layer
+        rect [expr {$x0 - $width}] [expr {$y1 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}] $layer
+        rect [expr {$x0 - $width}] [expr {$y0 + $width}] [expr {$x0 + $width}] [expr {$y1 - $width}] $layer
+        rect [expr {$x1 - $width}] [expr {$y0 + $width}] [expr {$x1 + $width}] [expr {$y1 - $width}] $layer
+    }
+}

@@ -38,3 +38,14 @@ proc pin {name x y layer} {
     label $name c $layer
     port make
 }
+
+# read a size from the environment that mk/layout.mk sets
+# A run without one stops, because a default would draw a cell that its
+# schematic does not hold.
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "[file rootname [file tail [info script]]]: $name is not set; draw the cell with make layout"
+        exit 1
+    }
+    return $::env($name)
+}

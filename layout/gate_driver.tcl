@@ -4,15 +4,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # read the device sizes
-# Every size comes from mk/layout.mk, and a run without one stops rather
-# than draw a driver that the schematic does not hold.
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "gate driver: $name is not set; draw the cell with make build/layout/CELL.gds"
-        exit 1
-    }
-    return $::env($name)
-}
 set cell [setting GATE_DRIVER_CELL]
 set length [setting GATE_DRIVER_L_UM]
 set sizes {}

@@ -27,14 +27,7 @@ rect -5.9 -5.9 5.9 5.9 m6
 rect -1.0 -1.0 1.0 1.0 via6
 
 # tie a substrate ring to vss
-foreach {layer width} {ptap 0.3 ptapc 0.15 m1 0.4} {
-    set a [expr {$ring - $width}]
-    set b [expr {$ring + $width}]
-    rect -$b -$b $b -$a $layer
-    rect -$b $a $b $b $layer
-    rect -$b -$a -$a $a $layer
-    rect $a -$a $b $a $layer
-}
+ring -$ring -$ring $ring $ring
 
 # place C1 in the north-east corner, bottom plate to the ring
 place sp4t_cmim $cap_x $cap_y

@@ -5,15 +5,6 @@ source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] arm.tcl]
 
 # read the sizes
-# Every size comes from mk/layout.mk, and a run without them stops rather
-# than draw a switch that differs from circuits/spdt.sch.
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "spdt: $name is not set; draw the cell with make build/layout/spdt.gds"
-        exit 1
-    }
-    return $::env($name)
-}
 set series_fingers [setting SPDT_SERIES_FINGERS]
 set shunt_fingers [setting SPDT_SHUNT_FINGERS]
 set gate_length [setting SPDT_GATE_RESISTOR_UM]
@@ -51,16 +42,7 @@ rect -$hub_half [expr {-$hub_bar - 1.5}] $hub_half [expr {$hub_bar + 1.5}] m6
 rect -1.0 -1.0 1.0 1.0 via6
 
 # tie a substrate ring to vss
-foreach {layer width} {ptap 0.3 ptapc 0.15 m1 0.4} {
-    set a [expr {$ring - $width}]
-    set b [expr {$ring + $width}]
-    set c [expr {$east - $width}]
-    set d [expr {$east + $width}]
-    rect -$b -$b $d -$a $layer
-    rect -$b $a $d $b $layer
-    rect -$b -$a -$a $a $layer
-    rect $c -$a $d $a $layer
-}
+ring -$ring -$ring $east $ring
 
 # place C1 west of the hub, bottom plate to the ring
 place spdt_cmim $cap_x 0

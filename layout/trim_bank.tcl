@@ -1,15 +1,11 @@
 # Trim bank layout
 
+# load the size reader
+# The script keeps its own rect, which takes the layer first, so it is
+# defined after the shared procedures.
+source [file join [file dirname [info script]] draw.tcl]
+
 # read the bank size
-# Every size comes from mk/layout.mk, and a run without them stops, because a
-# default would draw the full-size bank under any cell name.
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "trim bank: $name is not set; draw the banks with make layout"
-        exit 1
-    }
-    return $::env($name)
-}
 set cell [setting BANK_CELL]
 set side [setting BANK_UNIT_UM]
 set fingers [setting BANK_FINGERS]

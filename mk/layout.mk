@@ -42,7 +42,7 @@ $(BUILD)/layout/trim_bank.gds: export BANK_FINGERS := 10
 $(BUILD)/layout/trim_bank_fine.gds: export BANK_CELL := trim_bank_fine
 $(BUILD)/layout/trim_bank_fine.gds: export BANK_UNIT_UM := 3.2
 $(BUILD)/layout/trim_bank_fine.gds: export BANK_FINGERS := 6
-$(BUILD)/layout/trim_bank_fine.gds: layout/trim_bank.tcl layout/finish_gds.py mk/layout.mk
+$(BUILD)/layout/trim_bank_fine.gds: layout/trim_bank.tcl layout/draw.tcl layout/finish_gds.py mk/layout.mk
 	$(draw_cell)
 
 # Both driver sizes come from one script, which reads the cell name and the
