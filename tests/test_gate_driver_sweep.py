@@ -52,7 +52,7 @@ def test_deck_takes_the_size_load_and_corner(tmp_path, say):
 
 
 def test_reads_the_printed_figures(say):
-    figures = sweep.read_figures((CASES / "clean.log").read_text())
+    figures = sweep.read_figures((CASES / "clean.txt").read_text())
     say(f"clean log: {figures['gate_driver_delay_ns']} ns, decoder {figures['decoder_delay_ps']} ps")
     assert figures["gate_driver_delay_ns"] == pytest.approx(0.266512)
     assert figures["gate_driver_on_delay_ps"] == pytest.approx(266.512)
@@ -64,7 +64,7 @@ def test_reads_the_printed_figures(say):
 def test_refuses_a_bad_log(case, say):
     say(f"{case} log")
     with pytest.raises(ValueError):
-        sweep.read_figures((CASES / f"{case}.log").read_text())
+        sweep.read_figures((CASES / f"{case}.txt").read_text())
 
 
 def test_worst_corner_in_both_orders(say):
