@@ -357,3 +357,14 @@ Driver script deleted the other size's cells
   The driver script removed ``gate_driver_*.mag`` before drawing, which also
   matched the stage size's cells in the shared layout folder. Each file is
   now deleted by name.
+
+Hub-to-throw coupling of the drawn SPDT
+  Extraction adds 8.9 fF from the hub to each throw across the off series
+  device, which costs about 5 dB of isolation and 0.25 dB of loss. With the
+  schematic's 77 fF C1 no coil set held the 2.1 dB loss row (best 2.16 dB at
+  ss_hot). C1 was cut to 59 fF and L0, L1 and LT retuned on the extracted
+  cell, the stage's return loss first and the cascade's S11 second.
+
+TopVia1 enclosure at the SPDT's hub
+  The first hub's TopMetal1 ended 0.1 um past the bars' TopVia1, where
+  TV1.d asks for 0.42 um. The hub metal now reaches past the bars.
