@@ -440,10 +440,11 @@ about +7 dBm where the path must stay linear at the slow corner.
 Area
 ----
 
-The drawn core is the SP4T (placed twice) and both bank sizes (each placed
-twice). Its area comes from the sign-off runs of the drawn cells in the
-same CI run. The coils, lines, network capacitors, logic and gate drivers
-are not drawn, and ``python3 -m cistap.area`` estimates them.
+The drawn core is the SP4T (placed twice), both bank sizes (each placed
+twice) and the gate driver (placed four times). Its area comes from the
+sign-off runs of the drawn cells in the CI run of commit 0ace21d. The
+coils, lines, network capacitors and logic are not drawn, and
+``python3 -m cistap.area`` estimates them.
 
 .. list-table::
    :header-rows: 1
@@ -460,8 +461,11 @@ are not drawn, and ``python3 -m cistap.area`` estimates them.
    * - trim_bank_fine, two placed
      - 10824
      - sign-off area figure, 5412 um2 each
+   * - gate_driver, four placed
+     - 205
+     - sign-off area figure, 51 um2 each
    * - drawn core
-     - 27062
+     - 27266
      - sum of the above
    * - 24 coils
      - 245459
@@ -475,11 +479,8 @@ are not drawn, and ``python3 -m cistap.area`` estimates them.
    * - logic, routed core
      - 3375
      - core area of the stock flow's run
-   * - four gate drivers
-     - 240
-     - estimate
    * - macro, sum of footprints
-     - 314829
+     - 314794
      - sum of the above
 
 The coil estimate sizes each of the 24 coils (12 in the networks, 6 at each
@@ -488,6 +489,6 @@ from the modified Wheeler formula, two turns from 200 pH and one below,
 and adds 15 um of clearance on every side. The lines take 10 um of width
 and 10 um of ground gap on each side over 150 um, eight times. The network
 capacitors take their drawn size plus 1 um on every side. The logic takes
-Yosys's cell area at 60 % utilisation plus 60 um2 for each gate driver. The
+Yosys's cell area at 60 % utilisation. The
 total is the sum of these footprints, not a floorplan, so a placed macro
 will need more for spacing between the networks and for the pads.
