@@ -441,13 +441,13 @@ The specification's 12 dB loss row is missed by the cascade of two passive
 stages, and stands in `signoff/pending` after three recorded attempts
 (`signoff/attempts/insertion_loss3_*.txt`). The 2-bit path alone loses
 9.90 dB at ss_hot and the stage 7.08 dB there, so 12 dB would leave the stage
-the loss of one SPDT. The SPDT alone reaches -16.05 dB at ss_hot against its
--17 dB budget, also after three recorded attempts, while the stage it serves
-meets its -13.3 dB row.
+the loss of one SPDT. The drawn SPDT alone reaches -14.60 dB at ff_hot
+against its -17 dB budget, after three recorded attempts
+(`signoff/attempts/spdt_match_*.txt`), because its coils are set for the
+stage's -13.3 dB row and the cascade's -10 dB S11 first.
 
-walk3 runs at tt, ss_cold and ff_hot, the corners where the 2-bit walk
-settles slowest and fastest and typical, because CI time is decided on two
-cores. Its largest step is 1.8 ps: against 1.2 ps at tt, with 12 ns dwells, it
+walk3 runs at all five corners, as the locked rows `function` and
+`phase_settling` require. Its largest step is 1.8 ps: against 1.2 ps at tt, with 12 ns dwells, it
 moved the state errors by 0.22 deg and the settling by at most 0.02 ns, and
 cut the CPU time from 15.4 to 10.3 minutes. Its dwells are then 8 ns: against
 12 ns at tt they moved the state errors by at most 0.01 deg and neither edge's
@@ -455,10 +455,12 @@ settling, and cut the CPU time from 482 to 394 s. A state still moving at the
 end of its dwell reads as never settled and fails the row. idle3 runs at tt,
 where the static current is specified.
 
-Not built yet, and listed in `signoff/pending`: the SPDT's and the gate
-driver's layout, the 3-bit Verilog-A model and yield (rows `model_agreement`
-and `trimmed_yield`), the stage's crossings, and a 3-bit section of the
-datasheet.
+The stage's crossings are in `doc/crossings.rst`. Two of them miss the
+stage's own rows and stand in `signoff/pending`.
+
+Not built yet, and listed in `signoff/pending`: the 3-bit Verilog-A model
+and yield (rows `model_agreement` and `trimmed_yield`), and a 3-bit section
+of the datasheet.
 
 ## Generated files
 
@@ -478,7 +480,7 @@ wire always matches the one the networks instantiate.
 ## Sign-off
 
 `signoff run signoff/cistap.toml` runs every bench at every corner of the
-specification on the extracted SP4T and banks and holds each figure to its
+specification on the extracted drawn cells and holds each figure to its
 limit. `signoff/sp4t.toml`, `signoff/trim_bank.toml`,
 `signoff/trim_bank_fine.toml`, `signoff/gate_driver.toml`,
 `signoff/gate_driver_stage.toml` and `signoff/spdt.toml` hold each drawn cell
