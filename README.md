@@ -401,29 +401,35 @@ wins, because it keeps the stage's two paths at equal loss.
 
 ### Results at three bits
 
-Every figure below comes from the CI run of commit 75be05a on a clean clone. The
-2-bit SP4T and banks are extracted from their layout. The SPDT and the gate
-drivers are their schematics with estimated wire loads, so sign-off reports
-each RF row as met on the schematic. Worst is over the five corners unless the
-row names its own.
+Every figure below comes from the CI run of commit f42ecd7 on a clean clone
+(the later commits change CI's scheduling and the documents only). Every
+leaf is drawn and simulated as extracted, with the SPDT and the stage's
+driver new since the first cut, and the logic is its synthesised netlist as
+the kit's cell schematics, so sign-off reports walk3 and idle3 as simulated
+from the schematic. Worst is over the five corners unless the row names its
+own. On the drawn SPDT the loss fell from 17.75 to 17.14 dB, the phase error
+before trim rose from 7.71 to 8.76 deg and the cascade's S11 from -10.39 to
+-10.04 dB, all at ss_hot.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| phase error before trim, eight states, codes 4 and mixed | 22.5 deg | 7.71 deg | ss_hot | sparams3 |
-| same, 8 mismatch samples | 22.5 deg | 6.43 deg | tt | sparams3 |
-| insertion loss, codes 0, 4, 7 and mixed (specification) | 12 dB | 17.75 dB (unmet, three recorded attempts) | ss_hot | sparams3 |
-| insertion loss, same, against the cascade's budget | 18 dB | 17.75 dB | ss_hot | sparams3 |
-| insertion loss at 28 GHz (stretch) | 9 dB | 15.52 dB (unmet) | ss_hot | sparams3 |
-| insertion loss at 28 GHz against the budget (stretch) | 13 dB | 15.52 dB (unmet) | ss_hot | sparams3 |
-| RMS gain error, worst over the code choices | 1.0 dB | 0.68 dB | ss_hot | sparams3 |
-| S11, codes 0, 4, 7 and mixed | -8 dB | -10.39 dB | ss_hot | sparams3 |
-| S22, same | -8 dB | -12.08 dB | ff_hot | sparams3 |
-| S11 and S22 against the -10 dB budget | -10 dB | -10.39 dB, -12.08 dB | ss_hot, ff_hot | sparams3 |
-| stage S11 and S22, both paths, codes 0, 4, 7 | -13.3 dB | -14.09 dB | ff_hot | stage180 |
-| RMS phase error after trim, eight states, both bands | 7 deg | 3.00 deg | tt | trim3 |
-| phase error of states 4 and 3 at 28 GHz, logic acting | 22.5 deg | 0.47 deg (tt), 0.90 deg (three corners) | ss_cold | walk3 |
-| settling after a phase-word edge, phase[2] alone and all three bits | 10 ns | 2.14 ns | ss_cold | walk3 |
-| static supply current | 1 uA | 0.081 uA | tt | idle3 |
+| phase error before trim, eight states, codes 4 and mixed | 22.5 deg | 8.76 deg | ss_hot | sparams3 |
+| same, 8 mismatch samples | 22.5 deg | 6.65 deg | tt | sparams3 |
+| insertion loss, codes 0, 4, 7 and mixed (specification) | 12 dB | 17.14 dB (unmet, three recorded attempts) | ss_hot | sparams3 |
+| insertion loss, same, against the cascade's budget | 18 dB | 17.14 dB | ss_hot | sparams3 |
+| insertion loss at 28 GHz (stretch) | 9 dB | 15.25 dB (unmet) | ss_hot | sparams3 |
+| insertion loss at 28 GHz against the budget (stretch) | 13 dB | 15.25 dB (unmet) | ss_hot | sparams3 |
+| RMS gain error, worst over the code choices | 1.0 dB | 0.60 dB | ss_hot | sparams3 |
+| S11, codes 0, 4, 7 and mixed | -8 dB | -10.04 dB | ss_hot | sparams3 |
+| S22, same | -8 dB | -12.37 dB | ff_hot | sparams3 |
+| S11 and S22 against the -10 dB budget | -10 dB | -10.04 dB, -12.37 dB | ss_hot, ff_hot | sparams3 |
+| stage S11 and S22, both paths, codes 0, 4, 7 | -13.3 dB | -14.18 dB | ff_hot | stage180 |
+| RMS phase error after trim, eight states, both bands | 7 deg | 3.44 deg | ss_hot | trim3 |
+| same, 8 mismatch samples | 7 deg | 2.80 deg | tt | trim3 |
+| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 38.10 deg (unmet) | ff_cold | trim3 |
+| phase error of states 4 and 3 at 28 GHz, logic acting | 22.5 deg | 0.47 deg (tt), 1.59 deg (five corners) | ss_cold | walk3 |
+| settling after a phase-word edge, phase[2] alone and all three bits | 10 ns | 2.19 ns | ss_cold | walk3 |
+| static supply current | 1 uA | 0.083 uA | tt | idle3 |
 | wrong trim bits inside the six banks and at scan_out | 0 | 0 | tt | idle3 |
 | failed checks of the 3-bit logic bench (36246 checks) | 0 | 0 | | logic3, RTL in Icarus |
 | outputs unknown after reset (9403 checks) | 0 | 0 | | logic3, RTL in Icarus |
@@ -431,16 +437,19 @@ row names its own.
 | worst hold slack, same | 0 ns | 0.11 ns | | flow3, routed logic |
 | routing, antenna, electrical and DRC violations | 0 | 0 | | flow3, routed logic |
 
-The stage alone loses at most 7.08 dB (ss_hot, budget 7.3 dB), its two paths
-differ by at most 0.37 dB in loss and 1.85 deg from 180 deg (ss_cold), and
-trim3 chose the stage codes 6 and 5 at tt. The routed 3-bit logic holds 96
+The stage alone loses at most 6.76 dB (ss_hot, budget 7.3 dB), its two paths
+differ by at most 0.42 dB in loss and 2.42 deg from 180 deg (ss_cold), and
+trim3 chose the stage codes 5 and 4 at tt. The routed 3-bit logic holds 96
 cells in a core of 4834 um2. Both planted faults of the 3-bit configuration
-were caught in the same run.
+and the SPDT's layout fault were caught in the same run. From 16 to about
+18 GHz, below the stage's aligned band, the fast corners take the trimmed
+error past the 16 to 48 GHz stretch row, and from 20 to 48 GHz it stays
+under 8 deg (`doc/design_notes.rst`).
 
 The specification's 12 dB loss row is missed by the cascade of two passive
 stages, and stands in `signoff/pending` after three recorded attempts
 (`signoff/attempts/insertion_loss3_*.txt`). The 2-bit path alone loses
-9.90 dB at ss_hot and the stage 7.08 dB there, so 12 dB would leave the stage
+9.90 dB at ss_hot and the stage 6.76 dB there, so 12 dB would leave the stage
 the loss of one SPDT. The drawn SPDT alone reaches -14.60 dB at ff_hot
 against its -17 dB budget, after three recorded attempts
 (`signoff/attempts/spdt_match_*.txt`), because its coils are set for the
