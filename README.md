@@ -139,19 +139,27 @@ error from -0.07 to 0.55 deg and the settling of two edges by 0.26 and
 On the extracted core each walk corner took 797 to 831 s in the CI run of
 34d2742 (from the run folder's file times), and idle took 308 s.
 
-With the 3-bit configuration beside the 2-bit one, `.ci/run` on a clean
-clone of 75be05a with an empty HOME took 24.1 minutes on all eight cores of
-this machine. The 2-bit configuration's benches took 13.5 minutes and its
-faults 4.2 minutes. The 3-bit run has the lower priority (nice 10), so the
-2-bit walks and faults, the longest chain, keep their cores. Without that, in
-a run of 063a255, the 2-bit benches took 21.7 minutes and CI 29.0 minutes.
-On a clean clone of e17e4a7 held to two cores (`taskset -c 0,1`) `.ci/run`
-took 73.6 minutes, green, with every figure equal to the 75be05a run. There
-the 2-bit configuration's benches took 48.2 minutes and its faults 5.4
-minutes.
-In the 3-bit configuration a walk3 corner takes about
-400 s of CPU, idle3 about 700 s, a sparams3 run about 60 s and trim3 about
-30 s a corner.
+With every leaf drawn, walk3 at all five corners and the 3-bit trimmed
+error over 8 mismatch samples, `.ci/run` on clean clones with an empty HOME
+on all eight cores of this machine took longer than its 30-minute aim:
+
+| commit | scheduling | wall time | CPU (user) |
+|---|---|---|---|
+| 0ace21d | make sparams before sign-off, 3-bit configuration at nice 10 | 31.7 min | 192.3 min |
+| f42ecd7 | make sparams beside sign-off, no nice, longest runs listed first | 31.7 min | 195.7 min |
+| ccd1db5 | as f42ecd7, 3-bit configuration at nice 5 | RUN3_WALL | RUN3_CPU |
+
+The CPU total is past 180 minutes. Most of it goes to the two walks: the
+2-bit walk takes 13 to 14 CPU minutes a corner and walk3 7 to 9, so the
+ten walk runs take about 105 CPU minutes. idle and idle3 take about 5 and
+12, the 2-bit configuration's faults about 10, and the sparams, trim,
+model and yield runs with their mismatch samples the rest. Build and tests
+take about 1.5 minutes before sign-off starts. The 2-bit faults run last
+and alone for about 5 minutes, and neither priority of the two
+configurations took the whole run under 30 minutes, so the aim is missed by
+about 2 minutes. No two-core run was made with the drawn SPDT and drivers.
+The two-core time of 73.6 minutes for e17e4a7 (3-bit first cut) is the last
+one recorded.
 
 Before the 3-bit configuration, `.ci/run` took 21.4 minutes on all eight
 cores (6b6691b), and 21.6 minutes held to six cores and 50.5 minutes held to
