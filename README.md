@@ -147,7 +147,7 @@ on all eight cores of this machine took longer than its 30-minute aim:
 |---|---|---|---|
 | 0ace21d | make sparams before sign-off, 3-bit configuration at nice 10 | 31.7 min | 192.3 min |
 | f42ecd7 | make sparams beside sign-off, no nice, longest runs listed first | 31.7 min | 195.7 min |
-| ccd1db5 | as f42ecd7, 3-bit configuration at nice 5 | RUN3_WALL | RUN3_CPU |
+| ccd1db5 | as f42ecd7, 3-bit configuration at nice 5 | 39.5 min | 260.1 min |
 
 The CPU total is past 180 minutes. Most of it goes to the two walks: the
 2-bit walk takes 13 to 14 CPU minutes a corner and walk3 7 to 9, so the
@@ -155,9 +155,9 @@ ten walk runs take about 105 CPU minutes. idle and idle3 take about 5 and
 12, the 2-bit configuration's faults about 10, and the sparams, trim,
 model and yield runs with their mismatch samples the rest. Build and tests
 take about 1.5 minutes before sign-off starts. The 2-bit faults run last
-and alone for about 5 minutes, and neither priority of the two
-configurations took the whole run under 30 minutes, so the aim is missed by
-about 2 minutes. No two-core run was made with the drawn SPDT and drivers.
+and alone for about 5 minutes, and no priority of the two configurations
+took the whole run under 30 minutes, so the aim is missed by about 2
+minutes. CI keeps the scheduling of f42ecd7. No two-core run was made with the drawn SPDT and drivers.
 The two-core time of 73.6 minutes for e17e4a7 (3-bit first cut) is the last
 one recorded.
 
