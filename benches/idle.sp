@@ -17,12 +17,12 @@ Vphase ph_src 0 0
 
 * scan loads: all zeros at 500 ns, all ones at 1240 ns, then the word that
 * make trim prints for tests/cases/touchstone/die_unequal (codes 1, 6, 3, 5 of
-* states 0 to 3) at 1980 ns, 101011110001 with trim3[2] first. Data changes
-* while the clock is low; the clock rises 10 ns into each bit. Each window
-* lasts 500 ns, because the tap nodes settle through their 100 kOhm bleeds
-* with a time constant near 40 ns and the current is read after ten of them.
-* From 2725 ns twelve more clocks shift the word back out at scan_out, with
-* scan_in low.
+* states 0 to 3) at 1980 ns, 101011110001 with trim3[2] first, so that the
+* current is read with mixed bits too. Data changes while the clock is low;
+* the clock rises 10 ns into each bit. Each window lasts 500 ns, because the
+* tap nodes settle through their 100 kOhm bleeds with a time constant near
+* 40 ns and the current is read after ten of them. The scan bench checks the
+* word's order at the banks and at scan_out.
 Vclk clk_src 0 PWL(0n 0 510n 0 510.1n {vdd} 515n {vdd} 515.1n 0 530n 0 530.1n {vdd}
 + 535n {vdd} 535.1n 0 550n 0 550.1n {vdd} 555n {vdd} 555.1n 0 570n 0 570.1n {vdd}
 + 575n {vdd} 575.1n 0 590n 0 590.1n {vdd} 595n {vdd} 595.1n 0 610n 0 610.1n {vdd}
@@ -41,15 +41,9 @@ Vclk clk_src 0 PWL(0n 0 510n 0 510.1n {vdd} 515n {vdd} 515.1n 0 530n 0 530.1n {v
 + 2095n {vdd} 2095.1n 0 2110n 0 2110.1n {vdd} 2115n {vdd} 2115.1n 0 2130n 0 2130.1n {vdd}
 + 2135n {vdd} 2135.1n 0 2150n 0 2150.1n {vdd} 2155n {vdd} 2155.1n 0 2170n 0 2170.1n {vdd}
 + 2175n {vdd} 2175.1n 0 2190n 0 2190.1n {vdd} 2195n {vdd} 2195.1n 0 2210n 0 2210.1n {vdd}
-+ 2215n {vdd} 2215.1n 0
-+ 2740n 0 2740.1n {vdd} 2745n {vdd} 2745.1n 0 2760n 0 2760.1n {vdd} 2765n {vdd} 2765.1n 0
-+ 2780n 0 2780.1n {vdd} 2785n {vdd} 2785.1n 0 2800n 0 2800.1n {vdd} 2805n {vdd} 2805.1n 0
-+ 2820n 0 2820.1n {vdd} 2825n {vdd} 2825.1n 0 2840n 0 2840.1n {vdd} 2845n {vdd} 2845.1n 0
-+ 2860n 0 2860.1n {vdd} 2865n {vdd} 2865.1n 0 2880n 0 2880.1n {vdd} 2885n {vdd} 2885.1n 0
-+ 2900n 0 2900.1n {vdd} 2905n {vdd} 2905.1n 0 2920n 0 2920.1n {vdd} 2925n {vdd} 2925.1n 0
-+ 2940n 0 2940.1n {vdd} 2945n {vdd} 2945.1n 0 2960n 0 2960.1n {vdd} 2965n {vdd} 2965.1n 0)
++ 2215n {vdd} 2215.1n 0)
 Ven en_src 0 PWL(0n 0 495n 0 495.1n {vdd} 740n {vdd} 740.1n 0 1235n 0 1235.1n {vdd} 1480n {vdd}
-+ 1480.1n 0 1975n 0 1975.1n {vdd} 2220n {vdd} 2220.1n 0 2725n 0 2725.1n {vdd} 2970n {vdd} 2970.1n 0)
++ 1480.1n 0 1975n 0 1975.1n {vdd} 2220n {vdd} 2220.1n 0)
 Vdata data_src 0 PWL(0n 0 1240n 0 1240.1n {vdd} 2000n {vdd} 2000.1n 0 2020n 0 2020.1n {vdd}
 + 2040n {vdd} 2040.1n 0 2060n 0 2060.1n {vdd} 2140n {vdd} 2140.1n 0 2200n 0 2200.1n {vdd}
 + 2220n {vdd} 2220.1n 0)
@@ -69,42 +63,15 @@ Rload rf_out 0 50
 
 Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap
 
-.options method=gear reltol=1e-4 klu
-.tran 0.1n 2980n 0 0.5n
+* reltol 1e-3, as in the walk: at tt the current read 0.05342 uA against
+* 0.05348 uA at 1e-4, in about 27 % less CPU time
+.options method=gear reltol=1e-3 klu
+.tran 0.1n 2730n 0 0.5n
 
 * mean supply current over the last 100 ns of each window, ending before the
-* next scan enable edge
+* next scan enable edge or the end of the run
 .meas tran current_reset avg i(Vdd) from=390n to=490n
 .meas tran current_zeros avg i(Vdd) from=1130n to=1230n
 .meas tran current_ones avg i(Vdd) from=1870n to=1970n
 .meas tran current_word avg i(Vdd) from=2620n to=2720n
 .meas tran supply_current_ua param='-1e6 * min(min(current_reset, current_zeros), min(current_ones, current_word))'
-
-* every bit at its bank's own inverters after the word load, as the
-* complement that drives the unit bleeds (b0_n, b1_n, b2_n)
-.meas tran bank0_b0_n find v(xdut.xrf.xbank0.b0_n) at=2710n
-.meas tran bank0_b1_n find v(xdut.xrf.xbank0.b1_n) at=2710n
-.meas tran bank0_b2_n find v(xdut.xrf.xbank0.b2_n) at=2710n
-.meas tran bank1_b0_n find v(xdut.xrf.xbank1.b0_n) at=2710n
-.meas tran bank1_b1_n find v(xdut.xrf.xbank1.b1_n) at=2710n
-.meas tran bank1_b2_n find v(xdut.xrf.xbank1.b2_n) at=2710n
-.meas tran bank2_b0_n find v(xdut.xrf.xbank2.b0_n) at=2710n
-.meas tran bank2_b1_n find v(xdut.xrf.xbank2.b1_n) at=2710n
-.meas tran bank2_b2_n find v(xdut.xrf.xbank2.b2_n) at=2710n
-.meas tran bank3_b0_n find v(xdut.xrf.xbank3.b0_n) at=2710n
-.meas tran bank3_b1_n find v(xdut.xrf.xbank3.b1_n) at=2710n
-.meas tran bank3_b2_n find v(xdut.xrf.xbank3.b2_n) at=2710n
-
-* the word shifted back out, sampled 1 ns before each rising clock edge
-.meas tran scan_out_01 find v(scan_out) at=2739n
-.meas tran scan_out_02 find v(scan_out) at=2759n
-.meas tran scan_out_03 find v(scan_out) at=2779n
-.meas tran scan_out_04 find v(scan_out) at=2799n
-.meas tran scan_out_05 find v(scan_out) at=2819n
-.meas tran scan_out_06 find v(scan_out) at=2839n
-.meas tran scan_out_07 find v(scan_out) at=2859n
-.meas tran scan_out_08 find v(scan_out) at=2879n
-.meas tran scan_out_09 find v(scan_out) at=2899n
-.meas tran scan_out_10 find v(scan_out) at=2919n
-.meas tran scan_out_11 find v(scan_out) at=2939n
-.meas tran scan_out_12 find v(scan_out) at=2959n

@@ -20,11 +20,11 @@ Vphase ph_src 0 0
 * scan loads of 18 bits: all zeros at 500 ns, all ones at 1360 ns, then the
 * word that make trim BITS=3 prints for tests/cases/touchstone/die3_unequal
 * (codes 1, 6, 3, 5, 2, 7 of banks 0 to 5) at 2220 ns, 111010101011110001 with
-* trim5[2] first. Data changes while the clock is low, and the clock rises
-* 10 ns into each bit. Each load is followed by a 500 ns window, because the tap
-* nodes settle through their 100 kOhm bleeds with a time constant near 40 ns
-* and the current is read after ten of them. From 3080 ns eighteen more clocks
-* shift the word back out at scan_out, with scan_in low.
+* trim5[2] first, so that the current is read with mixed bits too. Data
+* changes while the clock is low, and the clock rises 10 ns into each bit. Each
+* load is followed by a 500 ns window, because the tap nodes settle through
+* their 100 kOhm bleeds with a time constant near 40 ns and the current is read
+* after ten of them. The scan3 bench checks the word's order.
 Vclk clk_src 0 PWL(0n 0 510n 0 510.1n {vdd} 515n {vdd} 515.1n 0 530n 0 530.1n {vdd} 535n {vdd}
 + 535.1n 0 550n 0 550.1n {vdd} 555n {vdd} 555.1n 0 570n 0 570.1n {vdd} 575n {vdd} 575.1n 0
 + 590n 0 590.1n {vdd} 595n {vdd} 595.1n 0 610n 0 610.1n {vdd} 615n {vdd} 615.1n 0 630n 0
@@ -51,19 +51,9 @@ Vclk clk_src 0 PWL(0n 0 510n 0 510.1n {vdd} 515n {vdd} 515.1n 0 530n 0 530.1n {v
 + 2455n {vdd} 2455.1n 0 2470n 0 2470.1n {vdd} 2475n {vdd} 2475.1n 0 2490n 0 2490.1n {vdd}
 + 2495n {vdd} 2495.1n 0 2510n 0 2510.1n {vdd} 2515n {vdd} 2515.1n 0 2530n 0 2530.1n {vdd}
 + 2535n {vdd} 2535.1n 0 2550n 0 2550.1n {vdd} 2555n {vdd} 2555.1n 0 2570n 0 2570.1n {vdd}
-+ 2575n {vdd} 2575.1n 0 3090n 0 3090.1n {vdd} 3095n {vdd} 3095.1n 0 3110n 0 3110.1n {vdd}
-+ 3115n {vdd} 3115.1n 0 3130n 0 3130.1n {vdd} 3135n {vdd} 3135.1n 0 3150n 0 3150.1n {vdd}
-+ 3155n {vdd} 3155.1n 0 3170n 0 3170.1n {vdd} 3175n {vdd} 3175.1n 0 3190n 0 3190.1n {vdd}
-+ 3195n {vdd} 3195.1n 0 3210n 0 3210.1n {vdd} 3215n {vdd} 3215.1n 0 3230n 0 3230.1n {vdd}
-+ 3235n {vdd} 3235.1n 0 3250n 0 3250.1n {vdd} 3255n {vdd} 3255.1n 0 3270n 0 3270.1n {vdd}
-+ 3275n {vdd} 3275.1n 0 3290n 0 3290.1n {vdd} 3295n {vdd} 3295.1n 0 3310n 0 3310.1n {vdd}
-+ 3315n {vdd} 3315.1n 0 3330n 0 3330.1n {vdd} 3335n {vdd} 3335.1n 0 3350n 0 3350.1n {vdd}
-+ 3355n {vdd} 3355.1n 0 3370n 0 3370.1n {vdd} 3375n {vdd} 3375.1n 0 3390n 0 3390.1n {vdd}
-+ 3395n {vdd} 3395.1n 0 3410n 0 3410.1n {vdd} 3415n {vdd} 3415.1n 0 3430n 0 3430.1n {vdd}
-+ 3435n {vdd} 3435.1n 0)
++ 2575n {vdd} 2575.1n 0)
 Ven en_src 0 PWL(0n 0 495n 0 495.1n {vdd} 860n {vdd} 860.1n 0 1355n 0 1355.1n {vdd}
-+ 1720n {vdd} 1720.1n 0 2215n 0 2215.1n {vdd} 2580n {vdd} 2580.1n 0 3075n 0 3075.1n {vdd}
-+ 3440n {vdd} 3440.1n 0)
++ 1720n {vdd} 1720.1n 0 2215n 0 2215.1n {vdd} 2580n {vdd} 2580.1n 0)
 Vdata data_src 0 PWL(0n 0 1360n 0 1360.1n {vdd} 2280n {vdd} 2280.1n 0 2300n 0 2300.1n {vdd}
 + 2320n {vdd} 2320.1n 0 2340n 0 2340.1n {vdd} 2360n {vdd} 2360.1n 0 2380n 0 2380.1n {vdd}
 + 2400n {vdd} 2400.1n 0 2420n 0 2420.1n {vdd} 2500n {vdd} 2500.1n 0 2560n 0 2560.1n {vdd}
@@ -85,54 +75,15 @@ Rload rf_out 0 50
 
 Xdut rf_in rf_out phase0 phase1 phase2 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap3
 
-.options method=gear reltol=1e-4 klu
-.tran 0.1n 3450n 0 0.5n
+* reltol 1e-3, as in walk3: at tt the current read 0.08312 uA against
+* 0.08322 uA at 1e-4, in about a third less CPU time
+.options method=gear reltol=1e-3 klu
+.tran 0.1n 3080n 0 0.5n
 
 * mean supply current over the last 100 ns of each window, ending before the
-* next scan enable edge (the post reports the worst of the four)
+* next scan enable edge or the end of the run
 .meas tran current_reset avg i(Vdd) from=390n to=490n
 .meas tran current_zeros avg i(Vdd) from=1250n to=1350n
 .meas tran current_ones avg i(Vdd) from=2110n to=2210n
 .meas tran current_word avg i(Vdd) from=2970n to=3070n
-
-* every bit at its bank's own inverters after the word load, as the
-* complement that drives the unit bleeds (b0_n, b1_n, b2_n)
-* Banks 0 to 3 sit in the 2-bit path and banks 4 and 5 in the stage.
-.meas tran bank0_b0_n find v(xdut.xrf.xfine.xbank0.b0_n) at=3060n
-.meas tran bank0_b1_n find v(xdut.xrf.xfine.xbank0.b1_n) at=3060n
-.meas tran bank0_b2_n find v(xdut.xrf.xfine.xbank0.b2_n) at=3060n
-.meas tran bank1_b0_n find v(xdut.xrf.xfine.xbank1.b0_n) at=3060n
-.meas tran bank1_b1_n find v(xdut.xrf.xfine.xbank1.b1_n) at=3060n
-.meas tran bank1_b2_n find v(xdut.xrf.xfine.xbank1.b2_n) at=3060n
-.meas tran bank2_b0_n find v(xdut.xrf.xfine.xbank2.b0_n) at=3060n
-.meas tran bank2_b1_n find v(xdut.xrf.xfine.xbank2.b1_n) at=3060n
-.meas tran bank2_b2_n find v(xdut.xrf.xfine.xbank2.b2_n) at=3060n
-.meas tran bank3_b0_n find v(xdut.xrf.xfine.xbank3.b0_n) at=3060n
-.meas tran bank3_b1_n find v(xdut.xrf.xfine.xbank3.b1_n) at=3060n
-.meas tran bank3_b2_n find v(xdut.xrf.xfine.xbank3.b2_n) at=3060n
-.meas tran bank4_b0_n find v(xdut.xrf.xstage.xbank0.b0_n) at=3060n
-.meas tran bank4_b1_n find v(xdut.xrf.xstage.xbank0.b1_n) at=3060n
-.meas tran bank4_b2_n find v(xdut.xrf.xstage.xbank0.b2_n) at=3060n
-.meas tran bank5_b0_n find v(xdut.xrf.xstage.xbank1.b0_n) at=3060n
-.meas tran bank5_b1_n find v(xdut.xrf.xstage.xbank1.b1_n) at=3060n
-.meas tran bank5_b2_n find v(xdut.xrf.xstage.xbank1.b2_n) at=3060n
-
-* the word shifted back out, sampled 1 ns before each rising clock edge
-.meas tran scan_out_01 find v(scan_out) at=3089n
-.meas tran scan_out_02 find v(scan_out) at=3109n
-.meas tran scan_out_03 find v(scan_out) at=3129n
-.meas tran scan_out_04 find v(scan_out) at=3149n
-.meas tran scan_out_05 find v(scan_out) at=3169n
-.meas tran scan_out_06 find v(scan_out) at=3189n
-.meas tran scan_out_07 find v(scan_out) at=3209n
-.meas tran scan_out_08 find v(scan_out) at=3229n
-.meas tran scan_out_09 find v(scan_out) at=3249n
-.meas tran scan_out_10 find v(scan_out) at=3269n
-.meas tran scan_out_11 find v(scan_out) at=3289n
-.meas tran scan_out_12 find v(scan_out) at=3309n
-.meas tran scan_out_13 find v(scan_out) at=3329n
-.meas tran scan_out_14 find v(scan_out) at=3349n
-.meas tran scan_out_15 find v(scan_out) at=3369n
-.meas tran scan_out_16 find v(scan_out) at=3389n
-.meas tran scan_out_17 find v(scan_out) at=3409n
-.meas tran scan_out_18 find v(scan_out) at=3429n
+.meas tran supply_current_ua param='-1e6 * min(min(current_reset, current_zeros), min(current_ones, current_word))'

@@ -1,12 +1,11 @@
-"""Figures of the sparams, sparams3 and idle benches"""
+"""Figures of the sparams, sparams3, scan and scan3 benches"""
 
-import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cistap import idle_post, sparams_post
+from cistap import scan_post, sparams_post
 from cistap.trim import scan_word
 
 GRID = np.arange(10e9, 60.01e9, 0.25e9)
@@ -103,120 +102,109 @@ def test_sparams_refuses_other_bit_counts(tmp_path, capsys):
     assert "BITS=4 is not 2 or 3" in capsys.readouterr().err
 
 
-def idle_log(folder, banks=idle_post.LOADED_CODES, word=None):
-    """run.log of the idle bench with the banks at these codes and this word at scan_out."""
-    word = word or scan_word(idle_post.LOADED_CODES)
+def scan_log(folder, banks=scan_post.LOADED_CODES, word=None):
+    """run.log of the scan bench with the banks at these codes and this word at scan_out."""
+    word = word or scan_word(scan_post.LOADED_CODES)
     lines = [f"bank{s}_b{b}_n = {0.0 if (banks[s] >> b) & 1 else 1.2:.4e}" for s in range(4) for b in range(3)]
     lines += [f"scan_out_{i:02d} = {1.2 if bit == '1' else 0.0:.4e}" for i, bit in enumerate(word, 1)]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def idle_figures(folder, capsys):
-    assert idle_post.main([str(folder), "--vdd", "1.2"]) == 0
+def scan_figures(folder, capsys):
+    assert scan_post.main([str(folder), "--vdd", "1.2"]) == 0
     out = capsys.readouterr().out
     return {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
 
 
-def test_idle_word_as_loaded(tmp_path, capsys, say):
+def test_scan_word_as_loaded(tmp_path, capsys, say):
     say("every bit as loaded, at the banks and at scan_out")
-    idle_log(tmp_path)
-    assert idle_figures(tmp_path, capsys) == {"bank_bit_errors": 0, "scan_out_bit_errors": 0, "word_bit_errors": 0}
+    scan_log(tmp_path)
+    assert scan_figures(tmp_path, capsys) == {"bank_bit_errors": 0, "scan_out_bit_errors": 0, "word_bit_errors": 0}
 
 
-def test_idle_counts_wrong_bank_bit(tmp_path, capsys, say):
-    codes = list(idle_post.LOADED_CODES)
+def test_scan_counts_wrong_bank_bit(tmp_path, capsys, say):
+    codes = list(scan_post.LOADED_CODES)
     codes[2] ^= 0b010
     say(f"bank 2 reads code {codes[2]}, one bit off")
-    idle_log(tmp_path, banks=codes)
-    found = idle_figures(tmp_path, capsys)
+    scan_log(tmp_path, banks=codes)
+    found = scan_figures(tmp_path, capsys)
     assert found["bank_bit_errors"] == 1 and found["scan_out_bit_errors"] == 0 and found["word_bit_errors"] == 1
 
 
-def test_idle_counts_wrong_scan_out_bit(tmp_path, capsys, say):
-    word = scan_word(idle_post.LOADED_CODES)
+def test_scan_counts_wrong_scan_out_bit(tmp_path, capsys, say):
+    word = scan_word(scan_post.LOADED_CODES)
     wrong = word[:11] + ("0" if word[11] == "1" else "1")
     say(f"the last bit shifted out is wrong: {wrong}")
-    idle_log(tmp_path, word=wrong)
-    found = idle_figures(tmp_path, capsys)
+    scan_log(tmp_path, word=wrong)
+    found = scan_figures(tmp_path, capsys)
     assert found["bank_bit_errors"] == 0 and found["scan_out_bit_errors"] == 1 and found["word_bit_errors"] == 1
 
 
-def test_idle_counts_swapped_buses(tmp_path, capsys, say):
-    codes = idle_post.LOADED_CODES
+def test_scan_counts_swapped_buses(tmp_path, capsys, say):
+    codes = scan_post.LOADED_CODES
     swapped = (codes[0], codes[2], codes[1], codes[3])
     say(f"trim1 and trim2 swapped in the wiring: banks read {swapped}")
-    idle_log(tmp_path, banks=swapped)
+    scan_log(tmp_path, banks=swapped)
     expected = 2 * bin(codes[1] ^ codes[2]).count("1")
-    assert idle_figures(tmp_path, capsys)["word_bit_errors"] == expected
+    assert scan_figures(tmp_path, capsys)["word_bit_errors"] == expected
 
 
 @pytest.mark.parametrize("missing", ["bank3_b2_n", "scan_out_07"])
-def test_idle_missing_value_fails(tmp_path, capsys, say, missing):
+def test_scan_missing_value_fails(tmp_path, capsys, say, missing):
     say(f"{missing} is not in the log")
-    idle_log(tmp_path)
+    scan_log(tmp_path)
     text = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith(missing)))
-    assert idle_post.main([str(tmp_path), "--vdd", "1.2"]) == 2
+    assert scan_post.main([str(tmp_path), "--vdd", "1.2"]) == 2
     assert missing in capsys.readouterr().err
 
 
-IDLE3_CASES = Path(__file__).resolve().parent / "cases" / "idle3"
+# measure excerpts of a scan3 run at tt: clean as simulated, bank_bit and
+# scan_out_bit each with one level moved to the other rail
+SCAN3_CASES = Path(__file__).resolve().parent / "cases" / "scan3"
 
 
-def idle3_case(folder, case):
-    """Copy an idle3 measure excerpt into folder as the post's run.log."""
-    (folder / "run.log").write_text((IDLE3_CASES / f"{case}.txt").read_text())
+def scan3_case(folder, case):
+    """Copy a scan3 measure excerpt into folder as the post's run.log."""
+    (folder / "run.log").write_text((SCAN3_CASES / f"{case}.txt").read_text())
     return folder
 
 
-def idle3_figures(folder, capsys):
-    assert idle_post.main([str(folder), "--vdd", "1.2", "--bits", "3"]) == 0
+def scan3_figures(folder, capsys):
+    assert scan_post.main([str(folder), "--vdd", "1.2", "--bits", "3"]) == 0
     out = capsys.readouterr().out
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    return {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
 
 
-def test_idle3_word_as_simulated(tmp_path, capsys, say):
-    say("idle3 at tt: every bit as loaded, worst current after the all-zero load")
-    found = idle3_figures(idle3_case(tmp_path, "clean"), capsys)
-    assert found == pytest.approx({"supply_current_ua": 0.08193, "bank_bit_errors": 0,
-                                   "scan_out_bit_errors": 0, "word_bit_errors": 0}, abs=1e-5)
+def test_scan3_word_as_simulated(tmp_path, capsys, say):
+    say("scan3 at tt: every bit as loaded")
+    found = scan3_figures(scan3_case(tmp_path, "clean"), capsys)
+    assert found == {"bank_bit_errors": 0, "scan_out_bit_errors": 0, "word_bit_errors": 0}
 
 
-def test_idle3_counts_a_wrong_stage_bank_bit(tmp_path, capsys, say):
+def test_scan3_counts_a_wrong_stage_bank_bit(tmp_path, capsys, say):
     say("bank 4 (the stage's first) reads bit 1 low: code 0 in place of 2")
-    found = idle3_figures(idle3_case(tmp_path, "bank_bit"), capsys)
+    found = scan3_figures(scan3_case(tmp_path, "bank_bit"), capsys)
     assert (found["bank_bit_errors"], found["scan_out_bit_errors"], found["word_bit_errors"]) == (1, 0, 1)
 
 
-def test_idle3_counts_a_wrong_scan_out_bit(tmp_path, capsys, say):
+def test_scan3_counts_a_wrong_scan_out_bit(tmp_path, capsys, say):
     say("the fifth bit shifted out (trim4[1]) reads low")
-    found = idle3_figures(idle3_case(tmp_path, "scan_out_bit"), capsys)
+    found = scan3_figures(scan3_case(tmp_path, "scan_out_bit"), capsys)
     assert (found["bank_bit_errors"], found["scan_out_bit_errors"], found["word_bit_errors"]) == (0, 1, 1)
 
 
-@pytest.mark.parametrize("worst", idle_post.WINDOWS)
-def test_idle3_takes_the_worst_window(tmp_path, capsys, say, worst):
-    text = (IDLE3_CASES / "clean.txt").read_text()
-    currents = {window: -(40 + 10 * index) * 1e-9 for index, window in enumerate(idle_post.WINDOWS)}
-    currents[worst] = -0.25e-6
-    for window, value in currents.items():
-        text = re.sub(rf"(?m)^current_{window}\s*=\s*\S+", f"current_{window} = {value:.6e}", text)
-    (tmp_path / "run.log").write_text(text)
-    say(f"{worst} draws 0.25 uA, the others 0.04 to 0.07 uA")
-    assert idle3_figures(tmp_path, capsys)["supply_current_ua"] == pytest.approx(0.25, abs=1e-6)
-
-
-@pytest.mark.parametrize("missing", ["current_ones", "bank5_b2_n", "scan_out_18"])
-def test_idle3_missing_value_fails(tmp_path, capsys, say, missing):
+@pytest.mark.parametrize("missing", ["bank5_b2_n", "scan_out_18"])
+def test_scan3_missing_value_fails(tmp_path, capsys, say, missing):
     say(f"{missing} is not in the 3-bit log")
-    text = (IDLE3_CASES / "clean.txt").read_text()
+    text = (SCAN3_CASES / "clean.txt").read_text()
     (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith(missing)))
-    assert idle_post.main([str(tmp_path), "--vdd", "1.2", "--bits", "3"]) == 2
+    assert scan_post.main([str(tmp_path), "--vdd", "1.2", "--bits", "3"]) == 2
     assert missing in capsys.readouterr().err
 
 
-def test_idle3_refuses_a_2_bit_log(tmp_path, capsys, say):
-    say("a 2-bit idle log read at three bits")
-    idle_log(tmp_path)
-    assert idle_post.main([str(tmp_path), "--vdd", "1.2", "--bits", "3"]) == 2
-    assert "current_reset" in capsys.readouterr().err
+def test_scan3_refuses_a_2_bit_log(tmp_path, capsys, say):
+    say("a 2-bit scan log read at three bits")
+    scan_log(tmp_path)
+    assert scan_post.main([str(tmp_path), "--vdd", "1.2", "--bits", "3"]) == 2
+    assert "bank4_b0_n" in capsys.readouterr().err

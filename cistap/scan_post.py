@@ -1,4 +1,4 @@
-"""Trim word read back after the idle bench's last scan load"""
+"""Trim word read back at the banks and at scan_out after the scan benches' load"""
 
 import argparse
 import os
@@ -8,15 +8,13 @@ from pathlib import Path
 from .trim import scan_word
 from .walk_post import read_measures
 
-# codes of banks 0 to 3 in the 2-bit bench's last load, as make trim solves
-# the die_unequal test case
+# codes of banks 0 to 3 in the scan bench's load, as make trim solves the
+# die_unequal test case
 LOADED_CODES = (1, 6, 3, 5)
 
-# codes of banks 0 to 5 in the 3-bit bench's last load
+# codes of banks 0 to 5 in the scan3 bench's load, as make trim BITS=3 solves
+# the die3_unequal test case
 LOADED_CODES3 = (1, 6, 3, 5, 2, 7)
-
-# supply current windows of the 3-bit bench: after reset and after each load
-WINDOWS = ("reset", "zeros", "ones", "word")
 
 
 def measure(measures, name):
@@ -44,30 +42,22 @@ def scan_out_errors(measures, vdd, codes=LOADED_CODES):
     return wrong
 
 
-def supply_current_ua(measures):
-    """Worst mean supply current over the windows, in uA drawn from vdd."""
-    return max(-1e6 * measure(measures, f"current_{window}") for window in WINDOWS)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="check the loaded trim word at the banks and at scan_out")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     parser.add_argument("--bits", type=int, choices=(2, 3), default=2,
-                        help="phase bits: 2 for the idle bench, 3 for idle3")
+                        help="phase bits: 2 for the scan bench, 3 for scan3")
     args = parser.parse_args(argv)
     codes = LOADED_CODES3 if args.bits == 3 else LOADED_CODES
     print(f"checking codes {', '.join(map(str, codes))} (word {scan_word(codes)})")
     try:
         measures = read_measures(Path(args.folder) / "run.log")
-        current = supply_current_ua(measures) if args.bits == 3 else None
         at_banks = bank_errors(measures, args.vdd, codes)
         at_scan_out = scan_out_errors(measures, args.vdd, codes)
     except (ValueError, OSError) as error:
-        print(f"idle: {error}", file=sys.stderr)
+        print(f"scan: {error}", file=sys.stderr)
         return 2
-    if current is not None:
-        print(f"supply_current_ua = {current:.5f}")
     print(f"bank_bit_errors = {at_banks}")
     print(f"scan_out_bit_errors = {at_scan_out}")
     print(f"word_bit_errors = {at_banks + at_scan_out}")
