@@ -9,9 +9,9 @@
 
 .param vdd=1.2
 .param edge=100p
-.param dwell=12n
+.param dwell=8n
 .param start=5n
-.param maxstep=1.2p
+.param maxstep=1.8p
 
 * supply up first, reset held low until it is
 Vdd vdd 0 PWL(0 0 1n {vdd})
@@ -44,8 +44,14 @@ Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 ci
 Xbout scan_load scan_out vdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-3 klu
-* 1.2 ps is 30 steps a carrier period; the step is held there, not by reltol.
-* A 2.4 ps step moved state 2 by 0.6 deg and one settle time by 0.26 ns at tt.
+* 1.8 ps is 20 steps a carrier period, as in walk3. Against 1.2 ps and 12 ns
+* dwells at tt on the extracted core, 1.8 ps and 8 ns moved the state errors
+* by at most 0.16 deg, the settling of every edge by at most 0.02 ns and the
+* output level by 5 %, and took 400 s of CPU in place of 702 s. The dwell
+* alone moved no error by more than 0.01 deg and no settling. A state still
+* moving at the end of its dwell reads as never settled and fails.
+* The step is held there, not by reltol. A 2.4 ps step moved state 2 by
+* 0.6 deg and one settle time by 0.26 ns at tt.
 .tran 1p {start + 4 * dwell} 0 {maxstep}
 
 * trim bits read back after reset and at the end

@@ -5,6 +5,7 @@ import math
 import os
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -185,10 +186,11 @@ def sweep(folder, name, codes_by_bank, sweeps, path=TWO_BIT, extracted=False):
     return touchstone.read_states(Path(folder) / name, states=path.states)
 
 
-def table(folder, frequencies, path=TWO_BIT, extracted=False, codes=range(8)):
+def table(folder, frequencies, path=TWO_BIT, extracted=False, codes=range(8), workers=1):
     """Phase and gain of S21 per state, code and frequency, shape (states, codes, frequencies).
 
-    Every bank takes the same code in a run.
+    Every bank takes the same code in a run. With more than one worker the
+    codes run side by side, each in a folder of its own.
     """
     # ngspice's lin 2 gives one point, so step 1 GHz and pick the two
     low, high = min(frequencies), max(frequencies)
@@ -196,8 +198,14 @@ def table(folder, frequencies, path=TWO_BIT, extracted=False, codes=range(8)):
     codes = list(codes)
     phases = np.zeros((path.states, len(codes), len(frequencies)))
     gains = np.zeros_like(phases)
-    for index, code in enumerate(codes):
-        grid, s = sweep(folder, f"code{code}", [code] * len(path.banks), points, path, extracted)
+
+    def one(code):
+        where = Path(folder) / f"code{code}" if workers > 1 else folder
+        return sweep(where, f"code{code}", [code] * len(path.banks), points, path, extracted)
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        results = list(pool.map(one, codes))
+    for index, (grid, s) in enumerate(results):
         picked = [touchstone.index_at(grid, wanted) for wanted in frequencies]
         phases[:, index, :] = np.angle(s[:, picked, 1, 0], deg=True)
         gains[:, index, :] = 20 * np.log10(np.abs(s[:, picked, 1, 0]))

@@ -399,7 +399,7 @@ For example, the die in ``tests/cases/touchstone/die_unequal`` gives:
        3     5
    scan word (trim3[2] first): 101011110001
 
-The idle bench loads exactly this word into the whole circuit, reads each
+The scan bench loads exactly this word into the whole circuit, reads each
 bit at the bank's own switch inputs and shifts it back out at scan_out
 (row ``scan_word_order``, no wrong bit).
 

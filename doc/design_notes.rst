@@ -169,7 +169,8 @@ Walk step of 2.4 ps
 Unequal die after a new trim table
   With the fine banks in the trim table, the die written for codes 1, 6, 3, 5
   solved to 2, 7, 4, 7. The die files are written from the committed table by
-  their generator, and a test holds the solved word to the idle bench's.
+  their generator, and a test holds the solved word to the one that the scan
+  and idle benches load.
 
 Bank dummy plate tie
   The via that ties a dummy unit's plate sat where TopMetal1 enclosed it by

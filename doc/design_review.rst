@@ -44,8 +44,8 @@ and the test or run that covers it. R19 to R26 come from a reading of the
        reset code.
      - serious
      - Each unit's drain is biased to the complement of its own bit.
-     - idle bench, worst of the windows after reset, all zeros and all ones
-       (row ``static_current``)
+     - idle bench, worst of the windows after reset, all zeros, all ones and
+       the solver's word (row ``static_current``)
    * - R4
      - A Touchstone file cut at a line boundary reads as a shorter valid file,
        and a look-up at 39 GHz silently takes the last point.
@@ -99,9 +99,9 @@ and the test or run that covers it. R19 to R26 come from a reading of the
        reversed in the register, 11 deg RMS off, while every row passes.
      - serious
      - The order is stated once: trim3[2] is shifted in first and trim0[0]
-       last, in the RTL, the solver and the idle bench.
-     - idle bench loads the solver's word for codes 1, 6, 3, 5 and checks all
-       twelve bits at the banks (row ``scan_word_order``);
+       last, in the RTL, the solver and the scan bench.
+     - scan bench loads the solver's word for codes 1, 6, 3, 5 and checks all
+       twelve bits at the banks and at scan_out (row ``scan_word_order``);
        ``tests/test_trim.py`` scan-word test
    * - S2
      - RMS gain error held only at reset code passes while a trimmed part with
@@ -144,9 +144,9 @@ and the test or run that covers it. R19 to R26 come from a reading of the
        register and trim buses to the bank bits, so two swapped buses pass
        every row.
      - serious
-     - idle loads the word that ``make trim`` prints for a die of unequal
-       codes, reads every bit inside each bank instance and shifts the word
-       back out at scan_out.
+     - The scan bench (scan3 at three bits) loads the word that ``make trim``
+       prints for a die of unequal codes, reads every bit inside each bank
+       instance and shifts the word back out at scan_out.
      - row ``scan_word_order``; planted fault
        ``tests/faults/trim_buses_swapped.patch``; ``tests/test_trim_chain.py``
    * - R14

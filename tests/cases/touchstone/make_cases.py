@@ -18,8 +18,8 @@ LOSS = 0.35
 PLANTED = (0.0, 3.0, -4.0, 6.0)
 # Codes that undo the unequal dice's offsets exactly on the committed trim
 # tables, banks 0 to 3 and at three bits the stage's 4 and 5. Rerun this
-# script after make trim-table, since the idle benches load the words of
-# these codes and tests hold the solver to them.
+# script after make trim-table, since the scan and idle benches load the words
+# of these codes and tests hold the solver to them.
 UNEQUAL_CODES = (1, 6, 3, 5)
 UNEQUAL3_CODES = (1, 6, 3, 5, 2, 7)
 

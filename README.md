@@ -438,7 +438,7 @@ before trim rose from 7.71 to 8.76 deg and the cascade's S11 from -10.39 to
 | phase error of states 4 and 3 at 28 GHz, logic acting | 22.5 deg | 0.47 deg (tt), 1.59 deg (five corners) | ss_cold | walk3 |
 | settling after a phase-word edge, phase[2] alone and all three bits | 10 ns | 2.19 ns | ss_cold | walk3 |
 | static supply current | 1 uA | 0.083 uA | tt | idle3 |
-| wrong trim bits inside the six banks and at scan_out | 0 | 0 | tt | idle3 |
+| wrong trim bits inside the six banks and at scan_out | 0 | 0 | tt | scan3 |
 | failed checks of the 3-bit logic bench (36246 checks) | 0 | 0 | | logic3, RTL in Icarus |
 | outputs unknown after reset (9403 checks) | 0 | 0 | | logic3, RTL in Icarus |
 | worst setup slack, slow and fast, 5 % derate | 0 ns | 1.46 ns | | flow3, routed logic |
@@ -470,7 +470,8 @@ cut the CPU time from 15.4 to 10.3 minutes. Its dwells are then 8 ns: against
 12 ns at tt they moved the state errors by at most 0.01 deg and neither edge's
 settling, and cut the CPU time from 482 to 394 s. A state still moving at the
 end of its dwell reads as never settled and fails the row. idle3 runs at tt,
-where the static current is specified.
+where the static current is specified, and scan3 at tt, where the register
+order is read.
 
 The stage's crossings are in `doc/crossings.rst`. Two of them miss the
 stage's own rows and stand in `signoff/pending`.
