@@ -233,8 +233,11 @@ and the test or run that covers it. R19 to R26 come from a reading of the
        ff_hot, idle3 at tt, each row giving its reason; walk3's dwell and step
        compared once at tt; CI timed on two cores. Once the 3-bit rows were
        locked, walk3 runs at all five corners, and CI is held to 30 minutes
-       on its eight cores with the two-core time recorded.
-     - README, section Run time
+       on its eight cores: the word order is read by the short scan and
+       scan3 benches, and the 2-bit walk takes walk3's step and dwells,
+       compared once at tt.
+     - README, section Run time (CI run of e1e1505, 25.5 minutes on eight
+       cores; the two-core time is not yet taken with the drawn cells)
    * - R23
      - A bit-count parameter on ``cistap_ctrl`` would add ports to the 2-bit
        netlist, so its hand-written instance and the 2-bit walk and idle

@@ -37,16 +37,17 @@ as extracted from their layout.
 
 ## Results
 
-Every figure below comes from the CI run of commit 0ace21d on a clean clone
+Every figure below comes from the CI run of commit e1e1505 on a clean clone
 with an empty HOME (`.ci/run`, green; `signoff run signoff/cistap.toml`
 ends SIGNOFF OPEN, with trim reach the only open row). The gate drivers are
-now drawn and simulated as extracted, and the trim table was simulated again
-on them. Against the run of 75be05a, where the drivers were their
-schematic, the settling time fell from 1.78 to 1.76 ns, the trimmed error
-from 1.55 to 1.54 deg, and every other figure moved by less than its last
-printed digit or not at all (walk error +0.0003 deg, 28 GHz loss
-+0.0004 dB, S22 +0.0001 dB, from the runs made while the driver was
-drawn). The SP4Ts, the four banks and the four gate drivers are simulated as
+drawn and simulated as extracted, and the trim table was simulated on them.
+Against the run of 75be05a, where the drivers were their schematic, the
+settling time fell from 1.78 to 1.76 ns and the trimmed error from 1.55 to
+1.54 deg (run of 0ace21d). Since then the walk bench takes walk3's 1.8 ps
+step and 8 ns dwells (section Run time), which moved the walk's error from
+0.82 to 0.84 deg at tt and from 1.85 to 1.86 deg at ss_hot and the settling
+from 1.76 to 1.73 ns; idle at reltol 1e-3 reads 0.05342 uA against
+0.05348 uA, and every other figure is unchanged to its last printed digit. The SP4Ts, the four banks and the four gate drivers are simulated as
 extracted from their layout (capacitance only). The logic is its
 synthesised netlist as the kit's cell schematics, and the networks, coils
 and lines are the lumped models, so sign-off reports the benches that hold
@@ -63,8 +64,8 @@ corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names its own.
 | S11, codes 0, 4, 7 | -8 dB | -10.80 dB | ss_hot | sparams, extracted core |
 | S22, codes 0, 4, 7 | -8 dB | -10.83 dB | ss_hot | sparams, extracted core |
 | RMS phase error after trim, both bands | 7 deg | 1.54 deg | ff_hot | trim, extracted core |
-| phase error at 28 GHz, logic acting | 22.5 deg | 0.82 deg (tt), 1.85 deg (all) | ss_hot | walk, extracted core |
-| settling after a phase-word edge | 10 ns | 1.76 ns | ss_cold | walk, extracted core |
+| phase error at 28 GHz, logic acting | 22.5 deg | 0.84 deg (tt), 1.86 deg (all) | ss_hot | walk, extracted core |
+| settling after a phase-word edge | 10 ns | 1.73 ns | ss_cold | walk, extracted core |
 | static supply current | 1 uA | 0.053 uA | tt | idle, extracted core |
 | model against transistors, phase difference at 28 and 39 GHz, codes 0, 4, 7 | 3 deg | 0.24 deg | ss_hot | model |
 | dice of 200 within 7 deg RMS after trim | at least 95 % | 100 % (worst die 3.03 deg at ss_hot, none out of range) | every corner | yield, model |
@@ -83,7 +84,7 @@ configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
 |---|---|---|---|
 | S11 and S22 of the whole path, codes 0, 4, 7 (budget) | -10 dB | -10.80 dB, -10.83 dB | ss_hot |
 | RMS phase error after trim, 8 mismatch samples | 7 deg | 1.49 deg | tt |
-| wrong trim bits inside the banks and at scan_out | 0 | 0 | tt |
+| wrong trim bits inside the banks and at scan_out (scan bench) | 0 | 0 | tt |
 | largest trim step | 3 deg | 2.29 deg | ss_cold |
 | trim reach, states 1 to 3 against state 0 | 10 deg | 4.47 deg (unmet) | ff_hot |
 | code-4 capacitance of each bank's block run against what synthesis absorbed | 5 % | 0.21 % | tt |
@@ -129,37 +130,47 @@ caught. No row other than `trim_reach` is left open by the release bar.
 
 ### Run time
 
-The walk bench simulates 53 ns (state 0 from reset, then four dwells of
-12 ns on states 1, 2, 3 and 0) with a largest step of 1.2 ps, Gear
-integration, reltol 1e-3 and the KLU solver. In one comparison at tt, run
-before the fine bank and the extracted SP4T were in, a 2.4 ps step halved
-its CPU time (204 s against 389 s) but moved state 2's
-error from -0.07 to 0.55 deg and the settling of two edges by 0.26 and
-0.22 ns, past the 0.5 deg and 0.2 ns allowed, so the step stays at 1.2 ps.
-On the extracted core each walk corner took 797 to 831 s in the CI run of
-34d2742 (from the run folder's file times), and idle took 308 s.
+The walk bench simulates 37 ns (state 0 from reset, then four dwells of
+8 ns on states 1, 2, 3 and 0) with a largest step of 1.8 ps, Gear
+integration, reltol 1e-3 and the KLU solver, as walk3 does. Against 1.2 ps
+and 12 ns dwells at tt on the extracted core it moved the state errors by at
+most 0.16 deg, the settling of every edge by at most 0.02 ns and the output
+level by 5 %, and took 400 s of CPU in place of 702 s; the dwell alone moved
+no error by more than 0.01 deg. An earlier comparison, before the fine bank
+and the extracted SP4T were in, found that a 2.4 ps step moved state 2's
+error by 0.62 deg and two settling times by 0.26 and 0.22 ns, past the
+0.5 deg and 0.2 ns allowed. A state still moving at the end of its dwell
+reads as never settled and fails the 10 ns row.
 
-With every leaf drawn, walk3 at all five corners and the 3-bit trimmed
-error over 8 mismatch samples, `.ci/run` on clean clones with an empty HOME
-on all eight cores of this machine took longer than its 30-minute aim:
+The order of the trim word is read by the scan and scan3 benches (550 and
+790 ns), so the planted trim-bus fault reruns one of them in about 100 s in
+place of the whole idle bench. idle, idle3 and the scan benches run reltol
+1e-3, at which the currents read within 0.2 % of those at 1e-4.
 
-| commit | scheduling | wall time | CPU (user) |
+`.ci/run` on clean clones with an empty HOME, on all eight cores of this
+machine:
+
+| commit | what changed | wall time | CPU (user) |
 |---|---|---|---|
-| 0ace21d | make sparams before sign-off, 3-bit configuration at nice 10 | 31.7 min | 192.3 min |
-| f42ecd7 | make sparams beside sign-off, no nice, longest runs listed first | 31.7 min | 195.7 min |
+| 0ace21d | every leaf drawn; make sparams before sign-off, 3-bit configuration at nice 10 | 31.7 min | 192.3 min |
+| f42ecd7 | make sparams beside sign-off, no nice | 31.7 min | 195.7 min |
 | ccd1db5 | as f42ecd7, 3-bit configuration at nice 5 | 39.5 min | 260.1 min |
+| b28352f | scan and scan3 benches; idle and scan decks at reltol 1e-3 | 36.3 min | 244.6 min |
+| e1e1505 | walk at 1.8 ps and 8 ns dwells; trim tables' codes side by side; tests beside sign-off | 25.5 min | 187.8 min |
 
-The CPU total is past 180 minutes. Most of it goes to the two walks: the
-2-bit walk takes 13 to 14 CPU minutes a corner and walk3 7 to 9, so the
-ten walk runs take about 105 CPU minutes. idle and idle3 take about 5 and
-12, the 2-bit configuration's faults about 10, and the sparams, trim,
-model and yield runs with their mismatch samples the rest. Build and tests
-take about 1.5 minutes before sign-off starts. The 2-bit faults run last
-and alone for about 5 minutes, and no priority of the two configurations
-took the whole run under 30 minutes, so the aim is missed by about 2
-minutes. CI keeps the scheduling of f42ecd7. No two-core run was made with the drawn SPDT and drivers.
-The two-core time of 73.6 minutes for e17e4a7 (3-bit first cut) is the last
-one recorded.
+The run of b28352f did about the same work as that of f42ecd7 (the scan
+benches add about 10 CPU minutes, reltol 1e-3 takes about 5 off idle and
+idle3), yet took 49 CPU minutes more; the cause was not looked for. In the
+run of e1e1505 the CPU total is past 180 minutes. From the run folders'
+file times, where each run shares the cores with the others, the ten walk
+runs took 48 % of the sign-off runs' time (1043 to 1123 s each), the 13
+sparams3 runs 13 %, the trim and trim3 runs 12 %, idle, idle3, scan and
+scan3 9 % and the two gate-driver configurations' benches 6 %. The 2-bit
+configuration ended after 1359 s of sign-off and the 3-bit one after 1502 s,
+which ends the run. The build, the trim tables included, takes 25 s before
+sign-off starts, and the tests run beside sign-off (112 s there). No two-core run was
+made with the drawn SPDT and drivers; the two-core time of 73.6 minutes for
+e17e4a7 (3-bit first cut) is the last one recorded.
 
 Before the 3-bit configuration, `.ci/run` took 21.4 minutes on all eight
 cores (6b6691b), and 21.6 minutes held to six cores and 50.5 minutes held to
@@ -409,12 +420,13 @@ wins, because it keeps the stage's two paths at equal loss.
 
 ### Results at three bits
 
-Every figure below comes from the CI run of commit f42ecd7 on a clean clone
-(the later commits change CI's scheduling and the documents only). Every
+Every figure below comes from the CI run of commit e1e1505 on a clean clone,
+where every 3-bit figure read as in the run of f42ecd7 to its last printed
+digit (idle3 at reltol 1e-3 reads 0.08312 uA against 0.08322 uA). Every
 leaf is drawn and simulated as extracted, with the SPDT and the stage's
 driver new since the first cut, and the logic is its synthesised netlist as
-the kit's cell schematics, so sign-off reports walk3 and idle3 as simulated
-from the schematic. Worst is over the five corners unless the row names its
+the kit's cell schematics, so sign-off reports walk3, idle3 and scan3 as
+simulated from the schematic. Worst is over the five corners unless the row names its
 own. On the drawn SPDT the loss fell from 17.75 to 17.14 dB, the phase error
 before trim rose from 7.71 to 8.76 deg and the cascade's S11 from -10.39 to
 -10.04 dB, all at ss_hot.
