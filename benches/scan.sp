@@ -10,43 +10,29 @@
 
 .param vdd=1.2
 
-* macro supply, with reset held low until it is up
-Vdd vdd 0 PWL(0 0 1n {vdd})
-Vdrive vdrive 0 PWL(0 0 1n {vdd})
-Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
-Vphase ph_src 0 0
+* supplies, reset, the digital inputs' buffers and the RF terminations
+.include macro_inputs.inc
 
 * The word that make trim prints for tests/cases/touchstone/die_unequal
 * (codes 1, 6, 3, 5 of banks 0 to 3), 101011110001 with trim3[2] first, is
 * loaded from 15 ns. Data changes while the clock is low, every 20 ns from
 * 20 ns; the clock rises 10 ns into each bit. The banks are read at 295 ns,
-* 35 ns after the load, since their inverters follow the register within a
-* nanosecond. From 300 ns twelve more clocks shift the word back out at
-* scan_out, with scan_in low. The two clock bursts are two pulse trains in
-* series.
+* 35 ns after the load, against half the supply: at tt every level then
+* stands within 13 mV of its rail (the inverters still charge the unit
+* bleeds), where the word's order, not the settling, is judged. From 300 ns
+* twelve more clocks shift the word back out at scan_out, with scan_in low.
+* The two clock bursts are two pulse trains in series.
 Vclk_load clk_src clk_mid PULSE(0 {vdd} 30n 0.1n 0.1n 4.9n 20n 12)
 Vclk_read clk_mid 0 PULSE(0 {vdd} 320n 0.1n 0.1n 4.9n 20n 12)
 Ven en_src 0 PWL(0n 0 15n 0 15.1n {vdd} 260n {vdd} 260.1n 0 300n 0 300.1n {vdd} 545n {vdd} 545.1n 0)
 Vdata data_src 0 PWL(0n 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd} 80n {vdd}
 + 80.1n 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 240n 0 240.1n {vdd} 260n {vdd} 260.1n 0)
 
-* digital inputs through the kit's buffers on their own supply
-Xbph0 phase0 ph_src vdrive 0 sg13g2_buf_2
-Xbph1 phase1 ph_src vdrive 0 sg13g2_buf_2
-Xbrst rst_n rst_src vdrive 0 sg13g2_buf_2
-Xbclk scan_clk clk_src vdrive 0 sg13g2_buf_2
-Xben scan_en en_src vdrive 0 sg13g2_buf_2
-Xbin scan_in data_src vdrive 0 sg13g2_buf_2
-Xbout scan_load scan_out vdrive 0 sg13g2_buf_1
-
-* RF ports terminated, no drive
-Rsource rf_in 0 50
-Rload rf_out 0 50
-
 Xdut rf_in rf_out phase0 phase1 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap
 
 * reltol 1e-3: the bits are read against half the supply, and at tt every
-* level read the same to three digits as at 1e-4, in half the CPU time
+* level read within 15 uV of its value at 1e-4, in 72 s of analysis
+* against 135 s
 .options method=gear reltol=1e-3 klu
 .tran 0.1n 550n 0 0.5n
 

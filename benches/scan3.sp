@@ -12,18 +12,17 @@
 
 .param vdd=1.2
 
-* macro supply, with reset held low until it is up
-Vdd vdd 0 PWL(0 0 1n {vdd})
-Vdrive vdrive 0 PWL(0 0 1n {vdd})
-Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
-Vphase ph_src 0 0
+* supplies, reset, the digital inputs' buffers and the RF terminations
+.include macro_inputs.inc
 
 * The word that make trim BITS=3 prints for tests/cases/touchstone/die3_unequal
 * (codes 1, 6, 3, 5, 2, 7 of banks 0 to 5), 111010101011110001 with trim5[2]
 * first, is loaded from 15 ns. Data changes while the clock is low, every
 * 20 ns from 20 ns; the clock rises 10 ns into each bit. The banks are read
-* at 415 ns, 35 ns after the load. From 420 ns eighteen more clocks shift the
-* word back out at scan_out, with scan_in low.
+* at 415 ns, 35 ns after the load, against half the supply: at tt every
+* level then stands within 28 mV of its rail. From 420 ns eighteen more clocks
+* shift the word back out at scan_out, with scan_in low. The two clock bursts
+* are two pulse trains in series.
 Vclk_load clk_src clk_mid PULSE(0 {vdd} 30n 0.1n 0.1n 4.9n 20n 18)
 Vclk_read clk_mid 0 PULSE(0 {vdd} 440n 0.1n 0.1n 4.9n 20n 18)
 Ven en_src 0 PWL(0n 0 15n 0 15.1n {vdd} 380n {vdd} 380.1n 0 420n 0 420.1n {vdd} 785n {vdd} 785.1n 0)
@@ -31,23 +30,13 @@ Vdata data_src 0 PWL(0n 0 20n 0 20.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd
 + 120.1n 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd} 200n {vdd} 200.1n 0
 + 220n 0 220.1n {vdd} 300n {vdd} 300.1n 0 360n 0 360.1n {vdd} 380n {vdd} 380.1n 0)
 
-* digital inputs through the kit's buffers on their own supply
-Xbph0 phase0 ph_src vdrive 0 sg13g2_buf_2
-Xbph1 phase1 ph_src vdrive 0 sg13g2_buf_2
+* phase[2] through the kit's buffer, as phase[1:0] in macro_inputs.inc
 Xbph2 phase2 ph_src vdrive 0 sg13g2_buf_2
-Xbrst rst_n rst_src vdrive 0 sg13g2_buf_2
-Xbclk scan_clk clk_src vdrive 0 sg13g2_buf_2
-Xben scan_en en_src vdrive 0 sg13g2_buf_2
-Xbin scan_in data_src vdrive 0 sg13g2_buf_2
-Xbout scan_load scan_out vdrive 0 sg13g2_buf_1
-
-* RF ports terminated, no drive
-Rsource rf_in 0 50
-Rload rf_out 0 50
 
 Xdut rf_in rf_out phase0 phase1 phase2 rst_n scan_clk scan_en scan_in scan_out vdd 0 cistap3
 
-* reltol 1e-3, as in the scan bench, whose levels read the same as at 1e-4
+* reltol 1e-3, as in the scan bench: at tt the 30 levels that the summary of
+* a run at 1e-4 prints agree within 0.12 mV, that summary's rounding
 .options method=gear reltol=1e-3 klu
 .tran 0.1n 790n 0 0.5n
 

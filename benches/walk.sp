@@ -47,9 +47,11 @@ Xbout scan_load scan_out vdd 0 sg13g2_buf_1
 * 1.8 ps is 20 steps a carrier period, as in walk3. Against 1.2 ps and 12 ns
 * dwells at tt on the extracted core, 1.8 ps and 8 ns moved the state errors
 * by at most 0.16 deg, the settling of every edge by at most 0.02 ns and the
-* output level by 5 %, and took 400 s of CPU in place of 702 s. The dwell
-* alone moved no error by more than 0.01 deg and no settling. A state still
-* moving at the end of its dwell reads as never settled and fails.
+* output level by 5 %. With 8 ns dwells, 1.8 ps took 400 s of CPU where
+* 1.2 ps took 590 s beside it; 1.2 ps with 12 ns dwells had taken 702 s. The
+* dwell alone moved no error by more than 0.011 deg and no settling time by
+* more than 0.001 ns. A state still moving at the end of its dwell reads as
+* never settled and fails.
 * The step is held there, not by reltol. A 2.4 ps step moved state 2 by
 * 0.6 deg and one settle time by 0.26 ns at tt.
 .tran 1p {start + 4 * dwell} 0 {maxstep}

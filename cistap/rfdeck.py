@@ -189,8 +189,8 @@ def sweep(folder, name, codes_by_bank, sweeps, path=TWO_BIT, extracted=False):
 def table(folder, frequencies, path=TWO_BIT, extracted=False, codes=range(8), workers=1):
     """Phase and gain of S21 per state, code and frequency, shape (states, codes, frequencies).
 
-    Every bank takes the same code in a run. With more than one worker the
-    codes run side by side, each in a folder of its own.
+    Every bank takes the same code in a run, each run in a folder of its own,
+    and with more than one worker the runs go side by side.
     """
     # ngspice's lin 2 gives one point, so step 1 GHz and pick the two
     low, high = min(frequencies), max(frequencies)
@@ -200,8 +200,7 @@ def table(folder, frequencies, path=TWO_BIT, extracted=False, codes=range(8), wo
     gains = np.zeros_like(phases)
 
     def one(code):
-        where = Path(folder) / f"code{code}" if workers > 1 else folder
-        return sweep(where, f"code{code}", [code] * len(path.banks), points, path, extracted)
+        return sweep(Path(folder) / f"code{code}", f"code{code}", [code] * len(path.banks), points, path, extracted)
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         results = list(pool.map(one, codes))

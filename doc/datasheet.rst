@@ -400,7 +400,8 @@ For example, the die in ``tests/cases/touchstone/die_unequal`` gives:
    scan word (trim3[2] first): 101011110001
 
 The scan bench loads exactly this word into the whole circuit, reads each
-bit at the bank's own switch inputs and shifts it back out at scan_out
+bit inside its bank, at the inverter that biases the bank's units from the
+same bit that drives their switches, and shifts it back out at scan_out
 (row ``scan_word_order``, no wrong bit).
 
 The yield bench runs this procedure on 200 Verilog-A model dice at each

@@ -373,17 +373,16 @@ TopVia1 enclosure at the SPDT's hub
 Sign-off past 30 minutes on eight cores
   With every leaf drawn and walk3 at five corners, CI took 31.7 minutes and,
   with the first split of the word-order check, 36.3 minutes (244.6 CPU
-  minutes). The ten walk runs held about 56 % of the sign-off's run time; the
-  2-bit walks, started after the S-parameter and trim runs, ended last, and
-  the planted trim-bus fault then reran the whole idle bench (about 5
-  minutes) alone. Eight copies of one sparams3 deck side by side each took
-  12 % longer than one alone, and sixteen side by side finished 9 % less
-  work a minute than eight, so the time is set by the work more than by the
-  order of the runs. The word
-  order is now read by short scan and scan3 decks (550 and 790 ns in place
-  of 2980 and 3450 ns), which the fault reruns in about 90 s; idle, idle3
-  and the scan decks run reltol 1e-3 as the walks do, with the same currents
-  to 0.2 %; the 2-bit walk takes walk3's 1.8 ps step and 8 ns dwells; the
-  trim tables run their eight codes side by side; and the tests run beside
-  sign-off. CI then took 25.5 minutes and 187.8 CPU minutes (run of
-  e1e1505).
+  minutes). The ten walk runs held about 56 % of the summed times of the bench
+  runs; the 2-bit walks, started after the S-parameter and trim runs, ended
+  last, and the planted trim-bus fault then reran the whole idle bench (about
+  5 minutes) alone. Eight copies of one sparams3 deck side by side each took
+  12 % longer than two side by side, and sixteen side by side finished 9 %
+  less work a minute than eight, so the time is set by the work more than by
+  the order of the runs. The word order is now read by short scan and scan3
+  decks (550 and 790 ns in place of 2980 and 3450 ns), which the fault reruns
+  in 90 to 105 s; idle, idle3 and the scan decks run reltol 1e-3 as the walks
+  do, with the same currents to 0.2 %; the 2-bit walk takes walk3's 1.8 ps
+  step and 8 ns dwells; the trim tables run their eight codes side by side;
+  and the tests run beside sign-off. CI then took 25.5 minutes and 187.8 CPU
+  minutes (run of e1e1505).

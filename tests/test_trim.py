@@ -259,6 +259,7 @@ def simulator(monkeypatch, planted, trimmed_grid=None):
         grid = sweep_grid(sweeps[name])
         if name == "trimmed" and trimmed_grid is not None:
             grid = trimmed_grid
+        Path(folder).mkdir(parents=True, exist_ok=True)  # as rfdeck.run makes the run's folder
         write_states(Path(folder), name, grid, eight_states(grid, planted if name == "trimmed" else {}))
         return ""
 

@@ -45,11 +45,7 @@ def pulse_rises(text):
 
 
 def clock_rises(text):
-    """Rising clock edges of a deck, from its PWL clock or its PULSE trains."""
-    if re.search(r"(?mi)^Vclk\s+\S+\s+\S+\s+PWL\(", text):
-        clock_time, clock = pwl(text, "Vclk")
-        return [(clock_time[i] + clock_time[i + 1]) / 2 for i in range(len(clock) - 1)
-                if clock[i] < 0.5 <= clock[i + 1]]
+    """Rising clock edges of a deck, from its PULSE trains."""
     rises = pulse_rises(text)
     assert rises, "the deck has no clock"
     return rises
@@ -86,6 +82,14 @@ def test_idle_bench_loads_zeros_ones_and_the_solver_word(say):
     assert words == ["0" * 12, "1" * 12, trim.scan_word(scan_post.LOADED_CODES)]
 
 
+def check_data_moves_with_clock_low(text):
+    """scan_in moves at least 5 ns from any rising clock edge: after the 5 ns high time, before the next edge."""
+    rises = clock_rises(text)
+    data_time, data = pwl(text, "Vdata")
+    moves = [data_time[i] for i in range(len(data) - 1) if data[i] != data[i + 1]]
+    assert moves and all(min(abs(moment - rise) for rise in rises) >= 5e-9 for moment in moves)
+
+
 def check_scan_deck(text, bits, codes, say):
     """The word loaded, the banks read between the bursts, scan_out read before each read-back edge."""
     bursts = scan_bursts(text)
@@ -108,11 +112,7 @@ def check_scan_deck(text, bits, codes, say):
     assert sorted(samples) == [f"scan_out_{index:02d}" for index in range(1, bits + 1)]
     assert all(0 < edges[index - 1] - samples[f"scan_out_{index:02d}"] <= 2e-9 for index in range(1, bits + 1))
 
-    # data moves only while the clock is low
-    rises = clock_rises(text)
-    data_time, data = pwl(text, "Vdata")
-    moves = [data_time[i] for i in range(len(data) - 1) if data[i] != data[i + 1]]
-    assert all(min(abs(moment - rise) for rise in rises) >= 5e-9 for moment in moves)
+    check_data_moves_with_clock_low(text)
 
 
 def test_scan_bench_loads_and_reads_back_the_solver_word(say):
@@ -183,14 +183,11 @@ def test_idle_windows_follow_the_loads(say, deck):
         if name != "reset":
             assert stop - end >= 489e-9
 
-    # clock rises 10 ns into each bit and data moves only while it is low
-    clock_time, clock = pwl(text, "Vclk")
-    data_time, data = pwl(text, "Vdata")
-    moves = [data_time[i] for i in range(len(data) - 1) if data[i] != data[i + 1]]
-    for moment in moves:
-        assert np.interp(moment, clock_time, clock) < 0.5 and np.interp(moment + 0.1e-9, clock_time, clock) < 0.5
+    # the clock starts 15 ns after the enable, and data moves only while the
+    # clock is low, at least 5 ns from any rising edge
     for burst, rise in zip(bursts, rises):
         assert burst[0][0] - rise == pytest.approx(15e-9, abs=0.2e-9)
+    check_data_moves_with_clock_low(text)
 
 
 def subcircuits(*paths):

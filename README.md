@@ -135,9 +135,10 @@ The walk bench simulates 37 ns (state 0 from reset, then four dwells of
 integration, reltol 1e-3 and the KLU solver, as walk3 does. Against 1.2 ps
 and 12 ns dwells at tt on the extracted core it moved the state errors by at
 most 0.16 deg, the settling of every edge by at most 0.02 ns and the output
-level by 5 %, and took 400 s of CPU in place of 702 s; the dwell alone moved
-no error by more than 0.01 deg. An earlier comparison, before the fine bank
-and the extracted SP4T were in, found that a 2.4 ps step moved state 2's
+level by 5 %. With 8 ns dwells, 1.8 ps took 400 s of CPU where 1.2 ps took
+590 s beside it (1.2 ps with 12 ns dwells had taken 702 s), and the dwell
+alone moved no error by more than 0.011 deg. An earlier comparison, before
+the fine bank and the extracted SP4T were in, found that a 2.4 ps step moved state 2's
 error by 0.62 deg and two settling times by 0.26 and 0.22 ns, past the
 0.5 deg and 0.2 ns allowed. A state still moving at the end of its dwell
 reads as never settled and fails the 10 ns row.
@@ -158,19 +159,21 @@ machine:
 | b28352f | scan and scan3 benches; idle and scan decks at reltol 1e-3 | 36.3 min | 244.6 min |
 | e1e1505 | walk at 1.8 ps and 8 ns dwells; trim tables' codes side by side; tests beside sign-off | 25.5 min | 187.8 min |
 
-The run of b28352f did about the same work as that of f42ecd7 (the scan
-benches add about 10 CPU minutes, reltol 1e-3 takes about 5 off idle and
-idle3), yet took 49 CPU minutes more; the cause was not looked for. In the
-run of e1e1505 the CPU total is past 180 minutes. From the run folders'
-file times, where each run shares the cores with the others, the ten walk
-runs took 48 % of the sign-off runs' time (1043 to 1123 s each), the 13
+By the single runs at tt quoted in the decks, b28352f should have taken
+about 6 CPU minutes off the run of f42ecd7 (scan, scan3 and the fault's
+rerun of scan add about 6, the fault's rerun of idle is gone, about 5, and
+the shorter idle decks at reltol 1e-3 take about 7 off), yet its run took
+49 CPU minutes more; the cause was not looked for. In the run of e1e1505
+the CPU total is past 180 minutes. From the run folders' file times, where
+each run shares the cores with the others, the ten walk runs took 48 % of
+the summed times of the bench runs (1043 to 1123 s each), the 13
 sparams3 runs 13 %, the trim and trim3 runs 12 %, idle, idle3, scan and
 scan3 9 % and the two gate-driver configurations' benches 6 %. The 2-bit
 configuration ended after 1359 s of sign-off and the 3-bit one after 1502 s,
 which ends the run. The build, the trim tables included, takes 25 s before
-sign-off starts, and the tests run beside sign-off (112 s there). No two-core run was
-made with the drawn SPDT and drivers; the two-core time of 73.6 minutes for
-e17e4a7 (3-bit first cut) is the last one recorded.
+sign-off starts, and the tests run beside sign-off (112 s there). No
+two-core run was made with the drawn SPDT and drivers; the two-core time of
+73.6 minutes for e17e4a7 (3-bit first cut) is the last one recorded.
 
 Before the 3-bit configuration, `.ci/run` took 21.4 minutes on all eight
 cores (6b6691b), and 21.6 minutes held to six cores and 50.5 minutes held to
