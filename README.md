@@ -158,13 +158,15 @@ machine:
 | ccd1db5 | as f42ecd7, 3-bit configuration at nice 5 | 39.5 min | 260.1 min |
 | b28352f | scan and scan3 benches; idle and scan decks at reltol 1e-3 | 36.3 min | 244.6 min |
 | e1e1505 | walk at 1.8 ps and 8 ns dwells; trim tables' codes side by side; tests beside sign-off | 25.5 min | 187.8 min |
+| dcbf37d | shared inputs of the RF-off benches, pulse-train clocks in idle and idle3, bench comments | 24.0 min | 178.7 min |
 
 By the single runs at tt quoted in the decks, b28352f should have taken
 about 6 CPU minutes off the run of f42ecd7 (scan, scan3 and the fault's
 rerun of scan add about 6, the fault's rerun of idle is gone, about 5, and
 the shorter idle decks at reltol 1e-3 take about 7 off), yet its run took
 49 CPU minutes more; the cause was not looked for. In the run of e1e1505
-the CPU total is past 180 minutes. From the run folders' file times, where
+the CPU total is past 180 minutes (in that of dcbf37d, whose rows read
+the same to the digits printed here, 178.7). From the run folders' file times, where
 each run shares the cores with the others, the ten walk runs took 48 % of
 the summed times of the bench runs (1043 to 1123 s each), the 13
 sparams3 runs 13 %, the trim and trim3 runs 12 %, idle, idle3, scan and
