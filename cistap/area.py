@@ -5,6 +5,7 @@ import json
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from scipy.optimize import brentq
@@ -14,6 +15,26 @@ MU0 = 4e-7 * math.pi
 
 # drawn cells and their instances in the macro
 DRAWN = {"sp4t": 2, "trim_bank": 2, "trim_bank_fine": 2, "gate_driver": 4}
+STAGE_DRAWN = {"spdt": 2, "trim_bank": 1, "trim_bank_fine": 1, "gate_driver_stage": 2}
+
+
+@dataclass(frozen=True)
+class Macro:
+    """What a macro of one bit count places: cells, passives, lines and where sign-off ran."""
+
+    drawn: dict
+    sources: tuple
+    lines: tuple
+    config: str
+    flow: str
+
+
+TWO_BIT = Macro(DRAWN, (("apn_p90", 1), ("apn_p45", 1), ("apn_0", 1), ("apn_m45", 1), ("sp4t_matched", 2)),
+                ((8, 150.0),), "cistap", "flow")
+THREE_BIT = Macro({cell: DRAWN.get(cell, 0) + STAGE_DRAWN.get(cell, 0) for cell in {**DRAWN, **STAGE_DRAWN}},
+                  TWO_BIT.sources + (("apn180_p135", 1), ("apn180_ref", 1), ("spdt_matched", 2)),
+                  TWO_BIT.lines + ((4, 400.0), (1, 500.0)), "cistap3", "flow3")
+MACROS = {2: TWO_BIT, 3: THREE_BIT}
 
 # octagonal spiral on TopMetal2, modified Wheeler constants
 K1, K2 = 2.25, 3.55
@@ -49,14 +70,28 @@ def value(text):
 
 
 def passives(paths):
-    """Coil inductances and MIM sizes in the networks and the SP4T match, per macro."""
+    """Coil inductances and MIM sizes in the networks and the switch matches, per macro.
+
+    A value in braces names a parameter of the file's .subckt line, whose
+    default is taken.
+    """
     coils, capacitors = [], []
     for path, copies in paths:
-        for line in Path(path).read_text().splitlines():
+        text = Path(path).read_text()
+        defaults = {}
+        for header in re.findall(r"(?im)^\.subckt\s+(.*)$", text):
+            defaults.update(word.split("=", 1) for word in header.split() if "=" in word)
+        for line in text.splitlines():
             words = line.split("$")[0].split()
             if not words or not words[0].upper().startswith("X"):
                 continue
             fields = dict(word.split("=", 1) for word in words if "=" in word)
+            for key, given in fields.items():
+                name = re.fullmatch(r"\{(\w+)\}", given)
+                if name:
+                    if name[1] not in defaults:
+                        raise ValueError(f"{path}: {words[0]} takes {given}, which the subcircuit does not default")
+                    fields[key] = defaults[name[1]]
             if words[-1 - len(fields)] in ("coil", "coil_pair"):
                 coils += [value(fields["l"])] * copies
             elif words[-1 - len(fields)] == "cap_cmim":
@@ -77,19 +112,19 @@ def figure(figures, key, path):
     return float(figures[key])
 
 
-def drawn_areas(signoff_root):
+def drawn_areas(signoff_root, drawn=DRAWN):
     found = {}
-    for cell in DRAWN:
+    for cell in drawn:
         report = Path(signoff_root) / cell / "report.json"
         found[cell] = figure(report_figures(report), f"{cell}.area_um2", report)
     return found
 
 
-def logic_area(signoff_root):
+def logic_area(signoff_root, macro=TWO_BIT):
     """Core area of the routed logic, as the flow bench of the whole circuit's run printed it."""
-    log = Path(signoff_root) / "cistap" / "spec" / "flow" / "tt" / "command.log"
+    log = Path(signoff_root) / macro.config / "spec" / macro.flow / "tt" / "command.log"
     if not log.is_file():
-        raise FileNotFoundError(f"{log} is missing; run signoff run signoff/cistap.toml")
+        raise FileNotFoundError(f"{log} is missing; run signoff run signoff/{macro.config}.toml")
     found = re.findall(r"(?m)^core_area_um2 = ([0-9.]+)$", log.read_text())
     if len(found) != 1:
         raise ValueError(f"{log} gives core_area_um2 {len(found)} times")
@@ -99,26 +134,28 @@ def logic_area(signoff_root):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="area of the drawn core and an estimate of the whole macro")
     parser.add_argument("--signoff", default="build/signoff", help="folder of the sign-off runs of every configuration")
+    parser.add_argument("--bits", type=int, choices=sorted(MACROS), default=2)
     args = parser.parse_args(argv)
+    macro = MACROS[args.bits]
 
-    print("reading the drawn cells' areas from sign-off")
-    drawn = drawn_areas(args.signoff)
-    core = sum(drawn[cell] * count for cell, count in DRAWN.items())
-    for cell, count in DRAWN.items():
+    print(f"reading the drawn cells' areas from sign-off, {args.bits}-bit macro")
+    drawn = drawn_areas(args.signoff, macro.drawn)
+    core = sum(drawn[cell] * count for cell, count in macro.drawn.items())
+    for cell, count in macro.drawn.items():
         print(f"{cell}_um2 = {drawn[cell]:.0f} (x{count})")
     print(f"drawn_core_um2 = {core:.0f}")
 
     print("estimating the coils, capacitors and lines outside the core")
-    sources = [(ROOT / "circuits" / f"{name}.spice", 1) for name in ("apn_p90", "apn_p45", "apn_0", "apn_m45")]
-    sources.append((ROOT / "circuits" / "sp4t_matched.spice", 2))
-    coils, capacitors = passives(sources)
+    coils, capacitors = passives([(ROOT / "circuits" / f"{name}.spice", copies) for name, copies in macro.sources])
     coil_area = sum((coil_outer_um(henry) + 2 * COIL_CLEARANCE_UM) ** 2 for henry in coils)
     mim_area = sum((w + 2 * MIM_ENCLOSURE_UM) * (l + 2 * MIM_ENCLOSURE_UM) for w, l in capacitors)
-    line_area = 8 * 150.0 * (LINE_WIDTH_UM + 2 * LINE_GAP_UM)
-    logic = logic_area(args.signoff)
+    line_area = sum(count * length for count, length in macro.lines) * (LINE_WIDTH_UM + 2 * LINE_GAP_UM)
+    logic = logic_area(args.signoff, macro)
     print(f"coils = {len(coils)}, largest outer size {max(map(coil_outer_um, coils)):.0f} um")
     print(f"coil_um2 = {coil_area:.0f}")
-    print(f"network_mim_um2 = {mim_area:.0f}")
+    print(f"network_mim_um2 = {mim_area:.0f} ({len(capacitors)} cap_cmim)")
+    for count, length in macro.lines:
+        print(f"line_{length:g}um_um2 = {count * length * (LINE_WIDTH_UM + 2 * LINE_GAP_UM):.0f} (x{count})")
     print(f"line_um2 = {line_area:.0f}")
     print(f"logic_um2 = {logic:.0f}")
     total = core + coil_area + mim_area + line_area + logic

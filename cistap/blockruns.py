@@ -15,9 +15,10 @@ BAND = "lin 8 24.25e9 43.5e9"
 CMIM_SIZES_UM = ((5.0, 5.0), (20.0, 20.0))
 
 PASSIVES = Path(__file__).resolve().parent.parent / "models" / "passives.spice"
-SP4T_NODES = ("port", "hub", "t0", "t1", "t2", "t3")
-THROWS = 4
 CODES = 8
+
+# switch parameters of each throw
+ARM_KEYS = ("ron", "con", "coff", "rsh", "csh")
 
 
 class BlockRunError(RuntimeError):
@@ -121,35 +122,43 @@ def deembed(y_in, wire):
     return -y12 * y21 / (y_in - y11) - y22
 
 
-def sp4t_parameters(frequency, admittance):
-    """SP4T parameters from the node admittance matrices of the four states.
+def switch_nodes(throws):
+    """RF nodes of a switch cell in the order of its block run's matrices."""
+    return ("port", "hub", *(f"t{throw}" for throw in range(throws)))
 
-    admittance has shape (states, points, 6, 6) over the nodes of SP4T_NODES,
+
+def switch_parameters(frequency, admittance, cell="switch"):
+    """Switch parameters from the node admittance matrices of its states.
+
+    admittance has shape (throws, points, nodes, nodes) over switch_nodes(),
     with throw k on in state k. Each throw takes its on values from its own
-    state and its off values from the mean of the three others.
+    state and its off values from the mean of the other states.
     """
     admittance = np.asarray(admittance)
-    if admittance.shape[0] != THROWS or admittance.shape[2:] != (6, 6):
-        raise BlockRunError(f"SP4T admittance of shape {admittance.shape}, (4, points, 6, 6) expected")
-    hub, port = SP4T_NODES.index("hub"), SP4T_NODES.index("port")
+    throws = admittance.shape[0] if admittance.ndim == 4 else 0
+    if throws < 2 or admittance.shape[2:] != (throws + 2, throws + 2):
+        raise BlockRunError(f"{cell} admittance of shape {admittance.shape}, (throws, points, throws + 2, "
+                            "throws + 2) expected")
+    nodes = switch_nodes(throws)
+    hub, port = nodes.index("hub"), nodes.index("port")
     found = {}
-    for throw in range(THROWS):
+    for throw in range(throws):
         node = 2 + throw
         found[f"ron{throw}"], found[f"con{throw}"] = parallel_rc(frequency, -admittance[throw, :, hub, node])
         _, found[f"csh{throw}"] = parallel_rc(frequency, admittance[throw, :, node, :].sum(axis=-1))
-        off = [state for state in range(THROWS) if state != throw]
+        off = [state for state in range(throws) if state != throw]
         coff = [parallel_rc(frequency, -admittance[state, :, hub, node])[1] for state in off]
         shunt = [parallel_rc(frequency, admittance[state, :, node, :].sum(axis=-1))[0] for state in off]
         found[f"coff{throw}"] = float(np.mean(coff))
         found[f"rsh{throw}"] = float(np.mean(shunt))
     found["chub"] = float(np.mean([parallel_rc(frequency, admittance[state, :, hub, :].sum(axis=-1))[1]
-                                   for state in range(THROWS)]))
-    port_rc = [parallel_rc(frequency, admittance[state, :, port, :].sum(axis=-1)) for state in range(THROWS)]
+                                   for state in range(throws)]))
+    port_rc = [parallel_rc(frequency, admittance[state, :, port, :].sum(axis=-1)) for state in range(throws)]
     found["cport"] = float(np.mean([c for _, c in port_rc]))
     found["rport"] = float(np.mean([r for r, _ in port_rc]))
     for name, value in found.items():
         if not math.isfinite(value) or value <= 0:
-            raise BlockRunError(f"SP4T block run gives {name} = {value:g}, which no switch has")
+            raise BlockRunError(f"{cell} block run gives {name} = {value:g}, which no switch has")
     return found
 
 
@@ -184,40 +193,42 @@ def _instance(name, cell, ports, connect):
     return f"{name} " + " ".join(connect[port] for port in ports) + f" {cell}"
 
 
-def sp4t_deck(inputs):
-    """Every node of the SP4T driven in turn, for each throw on."""
-    ports = model_netlist.subckt_ports(inputs.netlist, "sp4t")
+def switch_deck(inputs, cell, throws):
+    """Every RF node of a switch cell driven in turn, for each throw on."""
+    ports = model_netlist.subckt_ports(inputs.netlist, cell)
+    nodes = switch_nodes(throws)
     body, outputs = [], []
-    for state in range(THROWS):
+    for state in range(throws):
         currents = []
-        for driven in SP4T_NODES:
+        for driven in nodes:
             copy = f"s{state}{driven}"
-            connect = {node: f"{copy}_{node}" for node in SP4T_NODES}
-            connect.update({f"on{k}": "vdd" if k == state else "0" for k in range(THROWS)})
-            connect.update({f"off{k}": "0" if k == state else "vdd" for k in range(THROWS)})
+            connect = {node: f"{copy}_{node}" for node in nodes}
+            connect.update({f"on{k}": "vdd" if k == state else "0" for k in range(throws)})
+            connect.update({f"off{k}": "0" if k == state else "vdd" for k in range(throws)})
             connect["vss"] = "0"
-            body.append(_instance(f"X{copy}", "sp4t", ports, connect))
-            body += _drive_sources(copy, SP4T_NODES, driven)
-            currents += _currents(copy, SP4T_NODES)
-        outputs.append((f"sp4t_state{state}.txt", currents))
-    return _deck("SP4T block run, each node driven in turn", inputs, body, outputs)
+            body.append(_instance(f"X{copy}", cell, ports, connect))
+            body += _drive_sources(copy, nodes, driven)
+            currents += _currents(copy, nodes)
+        outputs.append((f"{cell}_state{state}.txt", currents))
+    return _deck(f"{cell} block run, each node driven in turn", inputs, body, outputs)
 
 
-def read_sp4t(folder):
-    """Node admittance matrices of the SP4T block run, shape (states, points, 6, 6)."""
+def read_switch(folder, cell, throws):
+    """Node admittance matrices of a switch block run, shape (throws, points, throws + 2, throws + 2)."""
+    nodes = switch_nodes(throws)
     matrices, grid = [], None
-    for state in range(THROWS):
+    for state in range(throws):
         names = {}
-        for driven in SP4T_NODES:
+        for driven in nodes:
             copy = f"s{state}{driven}"
-            for node, name in zip(SP4T_NODES, _currents(copy, SP4T_NODES)):
+            for node, name in zip(nodes, _currents(copy, nodes)):
                 names[(node, driven)] = name
-        table = read_table(Path(folder) / f"sp4t_state{state}.txt", list(names.values()), band_points())
+        table = read_table(Path(folder) / f"{cell}_state{state}.txt", list(names.values()), band_points())
         grid = table["frequency"]
-        y = np.zeros((len(grid), 6, 6), dtype=complex)
+        y = np.zeros((len(grid), len(nodes), len(nodes)), dtype=complex)
         for (node, driven), name in names.items():
             # source current flows out of the node, so the node takes its negative
-            y[:, SP4T_NODES.index(node), SP4T_NODES.index(driven)] = -table[name]
+            y[:, nodes.index(node), nodes.index(driven)] = -table[name]
         matrices.append(y)
     return grid, np.array(matrices)
 
@@ -322,9 +333,9 @@ def bank_parameters(frequency, codes, wire):
 
 @dataclass
 class Parameters:
-    """Every block-run parameter of one corner."""
+    """Every block-run parameter of one corner; switches and banks are keyed by cell."""
 
-    sp4t: dict
+    switches: dict
     passives: dict
     banks: dict
     header: list = field(default_factory=list)
@@ -332,15 +343,16 @@ class Parameters:
     def figures(self):
         """Name and value of every parameter, in the units that the names end with."""
         found = []
-        for throw in range(THROWS):
-            found += [(f"sp4t_ron{throw}_ohm", self.sp4t[f"ron{throw}"]),
-                      (f"sp4t_con{throw}_ff", self.sp4t[f"con{throw}"] * 1e15),
-                      (f"sp4t_coff{throw}_ff", self.sp4t[f"coff{throw}"] * 1e15),
-                      (f"sp4t_rsh{throw}_ohm", self.sp4t[f"rsh{throw}"]),
-                      (f"sp4t_csh{throw}_ff", self.sp4t[f"csh{throw}"] * 1e15)]
-        found += [("sp4t_chub_ff", self.sp4t["chub"] * 1e15), ("sp4t_cport_ff", self.sp4t["cport"] * 1e15),
-                  ("sp4t_rport_kohm", self.sp4t["rport"] / 1e3),
-                  ("cmim_area_ff_per_um2", self.passives["cmim_area"] * 1e15),
+        for cell, values in self.switches.items():
+            for throw in range(throw_count(values)):
+                found += [(f"{cell}_ron{throw}_ohm", values[f"ron{throw}"]),
+                          (f"{cell}_con{throw}_ff", values[f"con{throw}"] * 1e15),
+                          (f"{cell}_coff{throw}_ff", values[f"coff{throw}"] * 1e15),
+                          (f"{cell}_rsh{throw}_ohm", values[f"rsh{throw}"]),
+                          (f"{cell}_csh{throw}_ff", values[f"csh{throw}"] * 1e15)]
+            found += [(f"{cell}_chub_ff", values["chub"] * 1e15), (f"{cell}_cport_ff", values["cport"] * 1e15),
+                      (f"{cell}_rport_kohm", values["rport"] / 1e3)]
+        found += [("cmim_area_ff_per_um2", self.passives["cmim_area"] * 1e15),
                   ("cmim_edge_af_per_um", self.passives["cmim_edge"] * 1e18),
                   ("cmim_series_mohm", self.passives["cmim_series"] * 1e3),
                   ("bleed_kohm", self.passives["bleed_r"] / 1e3), ("bleed_ff", self.passives["bleed_c"] * 1e15)]
@@ -351,12 +363,20 @@ class Parameters:
         return found
 
 
-def sp4t_block_run(folder, inputs):
-    """SP4T parameters from a run of the cell alone (see sp4t_parameters)."""
+def throw_count(values):
+    """Throws of a switch's parameter set."""
+    throws = 0
+    while f"ron{throws}" in values:
+        throws += 1
+    return throws
+
+
+def switch_block_run(folder, inputs, cell="sp4t", throws=4):
+    """Parameters of a switch cell from a run of the cell alone (see switch_parameters)."""
     folder = Path(folder)
-    _run(sp4t_deck(inputs), folder, "sp4t_block")
-    frequency, admittance = read_sp4t(folder)
-    return sp4t_parameters(frequency, admittance)
+    _run(switch_deck(inputs, cell, throws), folder, f"{cell}_block")
+    frequency, admittance = read_switch(folder, cell, throws)
+    return switch_parameters(frequency, admittance, cell)
 
 
 def passives_block_run(folder, inputs, bleed_size):

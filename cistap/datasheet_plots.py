@@ -2,19 +2,37 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 from matplotlib.figure import Figure
 
-from . import demod, design, figures, touchstone, trim, walk_post, yield_bench, yield_plot
+from . import demod, design, figures, rfdeck, touchstone, trim, walk_post, yield_bench, yield_plot
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 ALL_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple")
+COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown", "tab:pink", "tab:gray")
 STYLES = ("-", "--", ":")
 BANDS = ((24.25e9, 29.5e9), (37e9, 43.5e9))
 SIZE = (6.4, 3.6)
+
+
+@dataclass(frozen=True)
+class Width:
+    """States, the bench and Touchstone stem of the code-4 states, the yield bench and the file prefix."""
+    states: int
+    bench: str
+    stem: str
+    yield_bench: str
+    prefix: str
+
+
+WIDTHS = {
+    2: Width(4, "sparams", "sp_c4", "yield", "datasheet"),
+    3: Width(8, "model3", "transistor_c4", "yield3", "datasheet3"),
+}
 
 
 def bench_folder(run, bench, corner):
@@ -24,20 +42,15 @@ def bench_folder(run, bench, corner):
     return folder
 
 
-def reset_code(run, corner):
-    """S-matrices of the four states at code 4, and the grid."""
-    folder = bench_folder(run, "sparams", corner)
-    grid, found = None, []
-    for state in range(4):
-        frequency, s = touchstone.read(folder / f"sp_c4_s{state}.s2p")
-        grid = frequency if grid is None else grid
-        found.append(s)
-    return grid, np.array(found)
+def reset_code(run, corner, bits=2):
+    """S-matrices of every state at code 4, and the grid."""
+    width = WIDTHS[bits]
+    return touchstone.read_states(bench_folder(run, width.bench, corner) / width.stem, states=width.states)
 
 
-def shade_band(axis):
+def shade_band(axis, limits=(15, 55)):
     axis.axvspan(design.F_LOW / 1e9, design.F_HIGH / 1e9, color="0.92", zorder=0)
-    axis.set_xlim(15, 55)
+    axis.set_xlim(*limits)
     axis.set_xlabel("frequency (GHz)")
     axis.grid(alpha=0.3)
 
@@ -86,6 +99,41 @@ def plot_sparams(run, out):
     save(figure, Path(out) / "datasheet_sparams.png")
 
 
+def continuous(frequency, errors):
+    """Phase errors unwrapped along frequency, each within (-180, 180] at the band centre."""
+    # Unwrap before drawing, because a wrap at 180 deg off band draws a vertical line across the panel.
+    unwrapped = np.degrees(np.unwrap(np.radians(errors), axis=-1))
+    centre = int(np.argmin(np.abs(frequency - (design.F_LOW + design.F_HIGH) / 2)))
+    offset = unwrapped[:, centre] - figures.wrap(unwrapped[:, centre])
+    return unwrapped - offset[:, None]
+
+
+def plot_states(run, out, bits=3):
+    figure = Figure(figsize=(SIZE[0], 6.0))
+    axes = figure.subplots(2, 1, sharex=True)
+    states = WIDTHS[bits].states
+    for style, corner in zip(STYLES, CORNERS):
+        frequency, s = reset_code(run, corner, bits)
+        errors = continuous(frequency, figures.phase_errors(s[:, :, 1, 0]))
+        for state in range(states):
+            label = f"state {state}" if corner == "tt" else None
+            if state:
+                axes[0].plot(frequency / 1e9, errors[state], style, color=COLOURS[state], label=label)
+            axes[1].plot(frequency / 1e9, figures.gain_db(s[state, :, 1, 0]), style, color=COLOURS[state], label=label)
+
+    axes[0].set_ylim(-30, 30)
+    axes[0].set_ylabel("phase error against 45 deg steps (deg)")
+    axes[0].set_title("code 4; solid tt, dashed ss_hot, dotted ff_cold", fontsize=9)
+    axes[0].legend(fontsize=7, ncol=4)
+    axes[1].set_ylim(-30, -5)
+    axes[1].set_ylabel("|S21| (dB)")
+    axes[1].legend(fontsize=7, ncol=4)
+    for axis in axes:
+        shade_band(axis, (10, 60))
+    axes[0].set_xlabel("")
+    save(figure, Path(out) / f"{WIDTHS[bits].prefix}_states.png")
+
+
 def plot_trimmed(run, out):
     figure = Figure(figsize=SIZE)
     axis = figure.subplots()
@@ -123,28 +171,41 @@ def plot_walk(run, out, corner="tt"):
     save(figure, Path(out) / "datasheet_walk.png")
 
 
-def plot_yield(run, out, corner="tt"):
-    path = bench_folder(run, "yield", corner) / yield_bench.DICE_FILE
+def plot_yield(run, out, corner="tt", bits=2):
+    width = WIDTHS[bits]
+    path = bench_folder(run, width.yield_bench, corner) / yield_bench.DICE_FILE
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
     table = np.genfromtxt(path, delimiter=",", names=True)
+    missing = {"rms_error_deg", "out_of_range"} - set(table.dtype.names or ())
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(sorted(missing))}")
     errors = np.atleast_1d(table["rms_error_deg"])
     flags = np.atleast_1d(table["out_of_range"]).astype(bool)
     if not np.all(np.isfinite(errors)):
         raise ValueError(f"{path}: unreadable trimmed errors")
-    written = yield_plot.histogram(errors, flags, trim.LIMIT_DEG, Path(out) / "datasheet_yield.png",
+    written = yield_plot.histogram(errors, flags, trim.LIMIT_DEG, Path(out) / f"{width.prefix}_yield.png",
                                    f"{len(errors)} model dice at {corner}")
     print(f"wrote {written}")
 
 
+DRAWINGS = {
+    2: {"phase_error": plot_phase_error, "sparams": plot_sparams, "trimmed": plot_trimmed, "walk": plot_walk,
+        "yield": plot_yield},
+    3: {"states": partial(plot_states, bits=3), "yield": partial(plot_yield, bits=3)},
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the datasheet's curves from a sign-off run")
-    parser.add_argument("run", help="folder of a sign-off run of signoff/cistap.toml, e.g. build/signoff/cistap")
+    parser.add_argument("run", help="folder of a sign-off run of signoff/cistap.toml, e.g. build/signoff/cistap, "
+                                    "or of signoff/cistap3.toml at three bits")
+    parser.add_argument("--bits", type=rfdeck.bit_count, default=2, help="2 for the 2-bit macro, 3 for the 3-bit one")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     status = 0
-    for draw in (plot_phase_error, plot_sparams, plot_trimmed, plot_walk, plot_yield):
-        print(f"drawing {draw.__name__[5:]}")
+    for name, draw in DRAWINGS[args.bits].items():
+        print(f"drawing {name}")
         try:
             draw(args.run, args.out)
         except (FileNotFoundError, ValueError, touchstone.TouchstoneError) as error:

@@ -8,24 +8,25 @@ from pathlib import Path
 import numpy as np
 
 from . import blockruns, corners, rfdeck, touchstone
-from .blockruns import (BlockRunError, Inputs, Parameters, bank_block_run, passives_block_run,  # noqa: F401
-                        sp4t_block_run)
+from .blockruns import (ARM_KEYS, BlockRunError, Inputs, Parameters, bank_block_run,  # noqa: F401
+                        passives_block_run, switch_block_run)
 from .model_netlist import NetlistError, number, read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 PASSIVES = ROOT / "models" / "passives.spice"
 OSDI_DIR = ROOT / "build" / "model"
-STATES = 4
 CODES = 8
-DRAWN = ("sp4t", "trim_bank", "trim_bank_fine", "gate_driver", "gate_driver_stage")
+DRAWN = rfdeck.DRAWN
 MAX_POINTS = 2000
 
 # Verilog-A file, its module and the model card name in the decks
-VERILOG_A = (("sp4t", "sp4t_model", "sp4t_va"), ("apn", "apn_model", "apn_va"),
+VERILOG_A = (("sp4t", "sp4t_model", "sp4t_va"), ("spdt", "spdt_model", "spdt_va"), ("apn", "apn_model", "apn_va"),
              ("trim_bank", "trim_bank_model", "bank_va"))
 
-SP4T_KEYS = ("ron", "con", "coff", "rsh", "csh")
+# instances that the model keeps as the circuits draw them
+KEPT = ("rf_line", "cparasitic")
+
 APN_CAPACITORS = ("Ca1", "Cb1", "Ca2a", "Ca2b", "Cb2")
 APN_COILS = ("La1", "La2", "Lb2")
 
@@ -37,16 +38,26 @@ class ModelError(RuntimeError):
 # compiled model
 
 
+def sources(stem):
+    """A Verilog-A file and the files of models/ that it includes."""
+    source = ROOT / "models" / f"{stem}.va"
+    found = [source]
+    for name in re.findall(r'(?m)^\s*`include\s+"([^"]+)"', source.read_text()):
+        if (source.parent / name).is_file():
+            found.append(source.parent / name)
+    return found
+
+
 def osdi_files(folder=None):
-    """Compiled model files, each newer than its Verilog-A source."""
+    """Compiled model files, each newer than its Verilog-A source and includes."""
     found = []
     for stem, _, _ in VERILOG_A:
-        source = ROOT / "models" / f"{stem}.va"
         compiled = Path(folder or OSDI_DIR) / f"{stem}.osdi"
         if not compiled.is_file():
             raise ModelError(f"{compiled} is missing: run make model")
-        if compiled.stat().st_mtime < source.stat().st_mtime:
-            raise ModelError(f"{compiled} is older than {source}: run make model")
+        for source in sources(stem):
+            if compiled.stat().st_mtime < source.stat().st_mtime:
+                raise ModelError(f"{compiled} is older than {source}: run make model")
         found.append(compiled)
     return found
 
@@ -87,8 +98,8 @@ def corner_header(corner="tt", temp=None):
             f".temp {setting.temp:g}", f".param vdd={setting.vdd:g}"]
 
 
-def local_inputs(folder, corner="tt", temp=None, say=print):
-    """Inputs outside sign-off: a corner's header and the built leaf cells.
+def local_inputs(folder, corner="tt", temp=None, say=print, bits=2):
+    """Inputs outside sign-off: a corner's header and the built leaf cells of the path.
 
     The drawn cells come from build/extracted where it holds them, else from
     their schematic netlists.
@@ -96,7 +107,7 @@ def local_inputs(folder, corner="tt", temp=None, say=print):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     texts = []
-    for cell in rfdeck.LEAVES:
+    for cell in _circuit(bits).leaves:
         extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
         schematic = ROOT / "build" / "xschem" / f"{cell}.spice"
         path = extracted if cell in DRAWN and extracted.is_file() else schematic
@@ -115,6 +126,9 @@ def local_inputs(folder, corner="tt", temp=None, say=print):
 @dataclass
 class Switch:
     key: str
+    name: str
+    cell: str
+    throws: int
     nodes: dict
     coils: list
     gates: dict
@@ -123,6 +137,7 @@ class Switch:
 @dataclass
 class Network:
     key: str
+    name: str
     nodes: dict
     coils: dict
     capacitors: dict
@@ -136,22 +151,74 @@ class Network:
 @dataclass
 class Bank:
     key: str
+    name: str
     cell: str
     tap: str
     state: int
 
 
 @dataclass
-class RfPath:
+class Level:
+    """One RF subcircuit of the circuits that holds switches, networks and banks.
+
+    Die keys are the blocks' instance names after the prefix, so a level
+    placed twice would need a prefix each.
+    """
+    cell: str
+    ports: list
+    prefix: str = ""
     switches: list = field(default_factory=list)
     networks: list = field(default_factory=list)
     banks: list = field(default_factory=list)
     kept: list = field(default_factory=list)
 
+    @property
+    def throws(self):
+        return self.switches[0].throws
+
+    def tapped(self):
+        """Each network with the bank on its tap."""
+        by_tap = {network.nodes["tap"]: network for network in self.networks}
+        found = []
+        for bank in self.banks:
+            network = by_tap.get(bank.tap)
+            if network is None:
+                raise ModelError(f"{bank.key}: no network has its tap {bank.tap}")
+            found.append((network, bank))
+        return found
+
+
+@dataclass
+class RfPath:
+    """The levels of the RF path, and the top's instances when it joins more than one.
+
+    joins holds (instance, level) in the top's order, level None for a line
+    between the levels. Level k takes state (s // stride) % throws, the
+    first level counting fastest, as rfdeck's groups do.
+    """
+    levels: list
+    joins: list = field(default_factory=list)
+
+    @property
+    def switches(self):
+        return [switch for level in self.levels for switch in level.switches]
+
+    @property
+    def networks(self):
+        return [network for level in self.levels for network in level.networks]
+
+    @property
+    def banks(self):
+        return [bank for level in self.levels for bank in level.banks]
+
+    @property
+    def states(self):
+        return math.prod(level.throws for level in self.levels)
+
     def keys(self):
         found = []
         for switch in self.switches:
-            found += [f"{switch.key}.{name}{throw}" for name in SP4T_KEYS for throw in range(STATES)]
+            found += [f"{switch.key}.{name}{throw}" for name in ARM_KEYS for throw in range(switch.throws)]
             found += [f"{switch.key}.chub", f"{switch.key}.cport"]
             found += [f"{switch.key}.{name}" for name, *_ in switch.coils]
         for network in self.networks:
@@ -160,14 +227,13 @@ class RfPath:
             found += [f"{bank.key}.c", f"{bank.key}.r"]
         return found
 
+    def tapped(self):
+        return [pair for level in self.levels for pair in level.tapped()]
+
     def wire_lengths(self):
         """Tap-wire length of each bank cell, in um."""
         lengths = {}
-        by_tap = {network.nodes["tap"]: network for network in self.networks}
-        for bank in self.banks:
-            network = by_tap.get(bank.tap)
-            if network is None:
-                raise ModelError(f"{bank.key}: no network has its tap {bank.tap}")
+        for network, bank in self.tapped():
             length = network.wire[2]
             if lengths.setdefault(bank.cell, length) != length:
                 raise ModelError(f"{bank.cell}: tap wires of {lengths[bank.cell]:g} and {length:g} um")
@@ -178,6 +244,14 @@ class RfPath:
         if len(sizes) != 1:
             raise ModelError(f"networks use {len(sizes)} bleed sizes, one expected")
         return sizes.pop()
+
+    def switch_cells(self):
+        """Throw count of each switch cell, in the order of the path."""
+        found = {}
+        for switch in self.switches:
+            if found.setdefault(switch.cell, switch.throws) != switch.throws:
+                raise ModelError(f"{switch.cell}: placed with {found[switch.cell]} and {switch.throws} throws")
+        return found
 
 
 def _coil_defaults(cell):
@@ -193,49 +267,52 @@ def _coil_quality(instance):
     return instance.number("q", q), instance.number("fq", fq)
 
 
-def _switch(instance):
-    """An sp4t_matched instance: its coils and the cell's nodes."""
-    inner = read_subckt(CIRCUITS / "sp4t_matched.spice", "sp4t_matched")
+def _switch(instance, prefix):
+    """A matched switch instance (sp4t_matched, spdt_matched): its coils and the cell's nodes."""
+    inner = read_subckt(CIRCUITS / f"{instance.cell}.spice", instance.cell)
     if len(inner.ports) != len(instance.nodes):
         raise ModelError(f"{instance.name}: {len(instance.nodes)} nodes for {len(inner.ports)} ports")
-    key = instance.name[1:].lower()
+    name = instance.name[1:].lower()
     outer = dict(zip(inner.ports, instance.nodes))
+    cell_name = instance.cell.removesuffix("_matched")
+    throws = sum(1 for port in inner.ports if re.fullmatch(r"t\d+", port))
 
-    def node(name):
-        return outer.get(name, f"{key}_{name}")
+    def node(local):
+        return outer.get(local, f"{name}_{local}")
 
     coils, cell = [], None
-    for element in inner.instances:
+    for element in inner.bound(instance.params):
         if element.cell == "coil":
             q, fq = _coil_quality(element)
             coils.append((element.name[1:].lower(), node(element.nodes[0]), node(element.nodes[1]),
                           element.number("l"), q, fq))
-        elif element.cell == "sp4t":
+        elif element.cell == cell_name:
             cell = element
         else:
-            raise ModelError(f"sp4t_matched: {element.name} ({element.cell}) has no model")
+            raise ModelError(f"{instance.cell}: {element.name} ({element.cell}) has no model")
     if cell is None:
-        raise ModelError("sp4t_matched: no sp4t cell")
-    ports = ["port", "hub", "t0", "t1", "t2", "t3", "on0", "on1", "on2", "on3",
-             "off0", "off1", "off2", "off3", "vss"]
-    if len(cell.nodes) != len(ports):
-        raise ModelError(f"sp4t_matched: {cell.name} has {len(cell.nodes)} nodes, {len(ports)} expected")
+        raise ModelError(f"{instance.cell}: no {cell_name} cell")
+    throw_nodes = [f"t{throw}" for throw in range(throws)]
+    ports = ["port", "hub", *throw_nodes, *(f"on{k}" for k in range(throws)), *(f"off{k}" for k in range(throws)),
+             "vss"]
+    if throws < 2 or len(cell.nodes) != len(ports):
+        raise ModelError(f"{instance.cell}: {cell.name} has {len(cell.nodes)} nodes, {len(ports)} expected")
     connect = dict(zip(ports, cell.nodes))
-    nodes = {name: node(connect[name]) for name in ("port", "hub", "t0", "t1", "t2", "t3", "vss")}
-    gates = {name: node(connect[name]) for name in ports[6:14]}
-    return Switch(key, nodes, coils, gates)
+    nodes = {local: node(connect[local]) for local in ("port", "hub", *throw_nodes, "vss")}
+    gates = {local: node(connect[local]) for local in ports[2 + throws:-1]}
+    return Switch(prefix + name, name, cell_name, throws, nodes, coils, gates)
 
 
-def _network(instance):
+def _network(instance, prefix):
     """An APN instance read from its generated subcircuit."""
     inner = read_subckt(CIRCUITS / f"{instance.cell}.spice", instance.cell)
     if len(inner.ports) != len(instance.nodes):
         raise ModelError(f"{instance.name}: {len(instance.nodes)} nodes for {len(inner.ports)} ports")
     outer = dict(zip(inner.ports, instance.nodes))
-    key = instance.cell.lower()
+    network_name = instance.cell.lower()
 
-    def node(name):
-        return outer.get(name, f"{key}_{name}")
+    def node(local):
+        return outer.get(local, f"{network_name}_{local}")
 
     elements = {element.name[1:]: element for element in inner.instances}
     expected = {"La1": "coil_pair", "La2": "coil", "Lb2": "coil", "W1": "tap_wire", "R1": "rhigh",
@@ -267,66 +344,108 @@ def _network(instance):
     (q, fq), = qualities
     wire = elements["W1"]
     return Network(
-        key=key,
+        key=prefix + network_name, name=network_name,
         nodes={"in": node("in"), "out": node("out"), "ct": node(ct), "shunt1": node(shunt1),
                "b2": node(lb2[1]), "shunt2": node(shunt2), "vss": node("vss"), "tap": node("tap")},
-        coils={name: elements[name].number("l") for name in APN_COILS},
-        capacitors={name: (elements[name].number("w") * 1e6, elements[name].number("l") * 1e6)
-                    for name in APN_CAPACITORS},
+        coils={element: elements[element].number("l") for element in APN_COILS},
+        capacitors={element: (elements[element].number("w") * 1e6, elements[element].number("l") * 1e6)
+                    for element in APN_CAPACITORS},
         k1=elements["La1"].number("k"), q=q, fq=fq,
         wire=(node(wire.nodes[0]), node(wire.nodes[1]), wire.number("len")),
         bleed=(round(bleed.number("w") * 1e6, 4), round(bleed.number("l") * 1e6, 4)))
 
 
-def read_path():
-    """The RF path of circuits/cistap_rf.spice, block by block."""
-    try:
-        top = read_subckt(CIRCUITS / "cistap_rf.spice", "cistap_rf")
-        path, control = RfPath(), set()
-        for instance in top.instances:
-            if instance.cell == "gate_driver":
-                control.update(instance.nodes[:-2])
-            elif instance.cell == "sp4t_matched":
-                path.switches.append(_switch(instance))
-            elif instance.cell.startswith("apn_"):
-                path.networks.append(_network(instance))
-            elif instance.cell.startswith("trim_bank"):
-                bits = instance.nodes[1:4]
-                match = re.fullmatch(r"t(\d)_0", bits[0])
-                if not match or bits != [f"t{match[1]}_{bit}" for bit in range(3)]:
-                    raise ModelError(f"{instance.name}: trim bits {bits} name no state")
-                path.banks.append(Bank(instance.name[1:].lower(), instance.cell, instance.nodes[0],
-                                       int(match[1])))
-            elif instance.cell in ("rf_line", "cparasitic"):
-                path.kept.append(instance)
-            else:
-                raise ModelError(f"cistap_rf: {instance.name} ({instance.cell}) has no model")
-    except NetlistError as error:
-        raise ModelError(str(error)) from None
+def _level(subckt, prefix=""):
+    """A subcircuit of switches, networks and banks, block by block."""
+    if not {"rf_in", "rf_out", "vss"} <= set(subckt.ports):
+        raise ModelError(f"{subckt.name}: ports rf_in, rf_out and vss expected")
+    level, control = Level(subckt.name, list(subckt.ports), prefix), set()
+    for instance in subckt.instances:
+        if instance.cell.startswith("gate_driver"):
+            control.update(instance.nodes[:-2])
+        elif instance.cell.endswith("_matched"):
+            level.switches.append(_switch(instance, prefix))
+        elif instance.cell.startswith("apn"):
+            level.networks.append(_network(instance, prefix))
+        elif instance.cell.startswith("trim_bank"):
+            bits = instance.nodes[1:4]
+            match = re.fullmatch(r"t(\d)_0", bits[0])
+            if not match or bits != [f"t{match[1]}_{bit}" for bit in range(3)]:
+                raise ModelError(f"{instance.name}: trim bits {bits} name no state")
+            name = instance.name[1:].lower()
+            level.banks.append(Bank(prefix + name, name, instance.cell, instance.nodes[0], int(match[1])))
+        elif instance.cell in KEPT:
+            level.kept.append(instance)
+        else:
+            raise ModelError(f"{subckt.name}: {instance.name} ({instance.cell}) has no model")
 
     # drop the wire loads of the gate and trim nets, which the model does not have
-    control.update(port for port in top.ports if re.fullmatch(r"t\d_\d|sel\d|vdd", port))
-    for switch in path.switches:
+    control.update(port for port in subckt.ports if re.fullmatch(r"t\d_\d|sel\w*|vdd", port))
+    for switch in level.switches:
         if not set(switch.gates.values()) <= control:
             raise ModelError(f"{switch.key}: gates not driven by the gate drivers")
     kept = []
-    for instance in path.kept:
+    for instance in level.kept:
         touched = set(instance.nodes) & control
         if touched and instance.cell != "cparasitic":
             raise ModelError(f"{instance.name} sits on control net {touched.pop()}")
         if not touched:
             kept.append(instance)
-    path.kept = kept
-    keys = [switch.key for switch in path.switches] + [network.key for network in path.networks]
-    keys += [bank.key for bank in path.banks]
-    if len(set(keys)) != len(keys) or len(path.networks) != STATES or len(path.banks) != STATES:
-        raise ModelError("cistap_rf: instance keys repeat, or there are not four networks and banks")
+    level.kept = kept
+
+    throws = {switch.throws for switch in level.switches}
+    if len(throws) != 1:
+        raise ModelError(f"{subckt.name}: switches of {sorted(throws)} throws, one count expected")
+    if len(level.networks) != level.throws or len(level.banks) != level.throws:
+        raise ModelError(f"{subckt.name}: {len(level.networks)} networks and {len(level.banks)} banks "
+                         f"for {level.throws} throws")
+    return level
+
+
+def _circuit(bits):
+    if bits not in rfdeck.PATHS:
+        raise ModelError(f"no {bits}-bit path, only {', '.join(map(str, rfdeck.PATHS))} bits")
+    return rfdeck.PATHS[bits]
+
+
+def read_path(bits=2):
+    """The RF path of the bit count's circuit, block by block and level by level."""
+    circuit = _circuit(bits)
+    try:
+        top = read_subckt(CIRCUITS / circuit.netlist, circuit.subcircuit)
+        if any(instance.cell.endswith("_matched") for instance in top.instances):
+            path = RfPath([_level(top)])
+        else:
+            path = RfPath([])
+            for instance in top.instances:
+                if instance.cell in KEPT:
+                    path.joins.append((instance, None))
+                    continue
+                # The 2-bit path keeps its bare keys, so that a die drawn for it
+                # names the same elements at three bits.
+                prefix = "" if instance.cell == rfdeck.TWO_BIT.subcircuit else f"{instance.name[1:].lower()}."
+                level = _level(read_subckt(CIRCUITS / f"{instance.cell}.spice", instance.cell), prefix)
+                if len(level.ports) != len(instance.nodes):
+                    raise ModelError(f"{instance.name}: {len(instance.nodes)} nodes for {len(level.ports)} ports")
+                path.joins.append((instance, level))
+                path.levels.append(level)
+    except NetlistError as error:
+        raise ModelError(str(error)) from None
+
+    # check the levels against the states and banks of the transistor decks
+    groups = [(len(selects), list(banks)) for selects, banks in circuit.groups]
+    found = [(level.throws, sorted(bank.state for bank in level.banks)) for level in path.levels]
+    if found != groups:
+        raise ModelError(f"{circuit.subcircuit}: throws and banks {found} of the levels, {groups} expected")
+    keys = [block.key for block in path.switches + path.networks + path.banks]
+    if len(set(keys)) != len(keys):
+        raise ModelError(f"{circuit.subcircuit}: instance keys repeat")
     return path
 
 
-def element_keys():
+def element_keys(bits=2):
     """Every key that a die's factors can name."""
-    return read_path().keys()
+    return read_path(bits).keys()
 
 
 # model netlist
@@ -352,31 +471,40 @@ def check_factors(path, factors):
     return checked
 
 
-def path_subckt(name, parameters, path=None, factors=None):
-    """The RF path on the model as one subcircuit: ports rf_in rf_out vss,
-    parameters state and code0 to code3."""
-    path = path or read_path()
-    factors = check_factors(path, factors)
+def _code_names(banks):
+    return [f"code{bank.state}" for bank in sorted(banks, key=lambda bank: bank.state)]
+
+
+def _kept_line(instance):
+    params = " ".join(f"{key}={value}" for key, value in instance.params.items())
+    return f"{instance.name} {' '.join(instance.nodes)} {instance.cell} {params}".rstrip()
+
+
+def _level_subckt(name, level, parameters, factors):
+    """One level on the model: ports rf_in rf_out vss, parameters state and its banks' codes."""
 
     def scaled(key, value):
         return value * factors.get(key, 1.0)
 
-    lines = [f".subckt {name} rf_in rf_out vss state=0 code0=4 code1=4 code2=4 code3=4"]
-    sp4t = parameters.sp4t
-    for switch in path.switches:
+    codes = " ".join(f"{code}=4" for code in _code_names(level.banks))
+    lines = [f".subckt {name} rf_in rf_out vss state=0 {codes}"]
+    for switch in level.switches:
+        values = parameters.switches.get(switch.cell)
+        if values is None:
+            raise ModelError(f"{switch.key}: no block run of {switch.cell}")
         for coil, a, b, inductance, q, fq in switch.coils:
-            lines.append(f"X{switch.key}_{coil} {a} {b} coil l={_value(scaled(f'{switch.key}.{coil}', inductance))}"
+            lines.append(f"X{switch.name}_{coil} {a} {b} coil l={_value(scaled(f'{switch.key}.{coil}', inductance))}"
                          f" q={_value(q)} fq={_value(fq)}")
-        values = [f"{key}{throw}={_value(scaled(f'{switch.key}.{key}{throw}', sp4t[f'{key}{throw}']))}"
-                  for key in SP4T_KEYS for throw in range(STATES)]
-        values += [f"{key}={_value(scaled(f'{switch.key}.{key}', sp4t[key]))}" for key in ("chub", "cport")]
-        values.append(f"rport={_value(sp4t['rport'])}")
-        nodes = " ".join(switch.nodes[node] for node in ("port", "hub", "t0", "t1", "t2", "t3", "vss"))
-        lines.append(f"N{switch.key} {nodes} sp4t_va state={{state}}")
-        lines += [f"+ {' '.join(values[start:start + 6])}" for start in range(0, len(values), 6)]
+        arms = [f"{key}{throw}={_value(scaled(f'{switch.key}.{key}{throw}', values[f'{key}{throw}']))}"
+                for key in ARM_KEYS for throw in range(switch.throws)]
+        arms += [f"{key}={_value(scaled(f'{switch.key}.{key}', values[key]))}" for key in ("chub", "cport")]
+        arms.append(f"rport={_value(values['rport'])}")
+        nodes = " ".join(switch.nodes.values())
+        lines.append(f"N{switch.name} {nodes} {switch.cell}_va state={{state}}")
+        lines += [f"+ {' '.join(arms[start:start + 6])}" for start in range(0, len(arms), 6)]
 
     passives = parameters.passives
-    for network in path.networks:
+    for network in level.networks:
         key = network.key
         capacitors = {}
         for element, (width, length) in network.capacitors.items():
@@ -384,62 +512,97 @@ def path_subckt(name, parameters, path=None, factors=None):
             capacitors[element.lower()] = scaled(f"{key}.{element.lower()}", value)
         coils = {element.lower(): scaled(f"{key}.{element.lower()}", value) for element, value in network.coils.items()}
         nodes = " ".join(network.nodes[node] for node in ("in", "out", "ct", "shunt1", "b2", "shunt2", "vss"))
-        lines.append(f"N{key} {nodes} apn_va")
+        lines.append(f"N{network.name} {nodes} apn_va")
         lines.append("+ " + " ".join(f"{element}={_value(value)}" for element, value in coils.items())
                      + f" k1={_value(network.k1)} q={_value(network.q)} fq={_value(network.fq)}")
         lines.append("+ " + " ".join(f"{element}={_value(value)}" for element, value in capacitors.items()))
         lines.append(f"+ rcap={_value(passives['cmim_series'])} rbleed={_value(passives['bleed_r'])}"
                      f" cbleed={_value(passives['bleed_c'])}")
         start, end, length = network.wire
-        lines.append(f"X{key}_wire {start} {end} {network.nodes['vss']} tap_wire len={length:g}")
+        lines.append(f"X{network.name}_wire {start} {end} {network.nodes['vss']} tap_wire len={length:g}")
 
-    for bank in path.banks:
+    for bank in level.banks:
         values = parameters.banks.get(bank.cell)
         if values is None:
             raise ModelError(f"{bank.key}: no block run of {bank.cell}")
-        lines.append(f"N{bank.key} {bank.tap} vss bank_va code={{code{bank.state}}}")
+        lines.append(f"N{bank.name} {bank.tap} vss bank_va code={{code{bank.state}}}")
         lines.append("+ " + " ".join(f"c{code}={_value(scaled(f'{bank.key}.c', value))}"
                                      for code, value in enumerate(values["c"])))
         lines.append("+ " + " ".join(f"r{code}={_value(scaled(f'{bank.key}.r', value))}"
                                      for code, value in enumerate(values["r"])))
 
-    for instance in path.kept:
-        params = " ".join(f"{key}={value}" for key, value in instance.params.items())
-        lines.append(f"{instance.name} {' '.join(instance.nodes)} {instance.cell} {params}".rstrip())
+    lines += [_kept_line(instance) for instance in level.kept]
     lines.append(f".ends {name}")
     return "\n".join(lines)
+
+
+def path_subckt(name, parameters, path=None, factors=None):
+    """The RF path on the model: ports rf_in rf_out vss, parameters state and code0 up, one code a bank.
+
+    A path of one level is one subcircuit. Otherwise each level is a
+    subcircuit NAME_INSTANCE of its own, and NAME joins them as the top of
+    the circuits does, so the levels' node names stay apart.
+    """
+    path = path or read_path()
+    factors = check_factors(path, factors)
+    if not path.joins:
+        return _level_subckt(name, path.levels[0], parameters, factors)
+
+    texts = []
+    codes = " ".join(f"{code}=4" for code in _code_names(path.banks))
+    lines = [f".subckt {name} rf_in rf_out vss state=0 {codes}"]
+    stride = 1
+    for instance, level in path.joins:
+        if level is None:
+            lines.append(_kept_line(instance))
+            continue
+        inner = f"{name}_{instance.name[1:].lower()}"
+        texts.append(_level_subckt(inner, level, parameters, factors))
+        connect = dict(zip(level.ports, instance.nodes))
+        throws = level.throws
+        state = f"floor(state / {stride}) - {throws} * floor(state / {stride * throws})"
+        passed = " ".join(f"{code}={{{code}}}" for code in _code_names(level.banks))
+        lines.append(f"X{instance.name[1:].lower()} {connect['rf_in']} {connect['rf_out']} {connect['vss']} {inner}"
+                     f" state={{{state}}} {passed}")
+        stride *= throws
+    lines.append(f".ends {name}")
+    return "\n\n".join([*texts, "\n".join(lines)])
 
 
 # block runs of one corner
 
 
-def block_runs(folder, inputs, say=print):
-    """Every block run at the inputs' corner (SP4T, one cap_cmim, bleed, each bank size at every code)."""
+def block_runs(folder, inputs, bits=2, say=print):
+    """Every block run at the inputs' corner: each switch cell, one cap_cmim, the bleed, each bank size at every code."""
     folder = Path(folder)
-    path = read_path()
-    say("block run: SP4T alone, each node driven, each throw on")
-    sp4t = blockruns.sp4t_block_run(folder, inputs)
+    path = read_path(bits)
+    switches = {}
+    for cell, throws in path.switch_cells().items():
+        say(f"block run: {cell} alone, each node driven, each throw on")
+        switches[cell] = blockruns.switch_block_run(folder, inputs, cell, throws)
     say("block run: cap_cmim at two sizes and the bleed")
     passives = blockruns.passives_block_run(folder, inputs, path.bleed_size())
     say("block run: each bank size at every code behind its tap wire")
     banks = blockruns.bank_block_run(folder, inputs, path.wire_lengths())
-    return Parameters(sp4t, passives, banks, list(inputs.header))
+    return Parameters(switches, passives, banks, list(inputs.header))
 
 
 # whole path on the model, .sp as on the transistors
 
 
-def sp_deck(parameters, codes, sweep, prefix="model"):
+def sp_deck(parameters, codes, sweep, prefix="model", bits=2):
     """Deck that writes PREFIX_cC_sS.s2p for every code C (all banks alike) and state S."""
+    path = read_path(bits)
+    given = " ".join(f"{code}={{code}}" for code in _code_names(path.banks))
     lines = ["* CISTAP RF path on the Verilog-A model", *corner_lines(parameters), *model_lines(),
-             path_subckt("cistap_model", parameters),
+             path_subckt("cistap_model", parameters, path),
              ".param state=0 code=4",
              "Vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50",
              "Vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50",
-             "Xdut rf_in rf_out 0 cistap_model state={state} code0={code} code1={code} code2={code} code3={code}",
+             f"Xdut rf_in rf_out 0 cistap_model state={{state}} {given}",
              ".control", *control_head()]
     for code in codes:
-        for state in range(STATES):
+        for state in range(path.states):
             lines += [f"alterparam code = {code}", f"alterparam state = {state}", "reset", f"sp {sweep}",
                       "let Rbase = 50", "let S11 = S_1_1", "let S12 = S_1_2", "let S21 = S_2_1", "let S22 = S_2_2",
                       f"wrs2p {prefix}_c{code}_s{state}.s2p", "destroy all"]
@@ -447,13 +610,13 @@ def sp_deck(parameters, codes, sweep, prefix="model"):
     return "\n".join(lines)
 
 
-def sweep_model(parameters, folder, codes, sweep):
+def sweep_model(parameters, folder, codes, sweep, bits=2):
     """S-matrices of the model, shape (codes, states, points, 2, 2), and the grid."""
     folder = Path(folder)
-    rfdeck.run(sp_deck(parameters, codes, sweep), folder, "model_sp")
+    rfdeck.run(sp_deck(parameters, codes, sweep, bits=bits), folder, "model_sp")
     found, grid = [], None
     for code in codes:
-        grid, s = touchstone.read_states(folder / f"model_c{code}")
+        grid, s = touchstone.read_states(folder / f"model_c{code}", states=_circuit(bits).states)
         found.append(s)
     return grid, np.array(found)
 
@@ -517,12 +680,12 @@ def read_raw(path):
     return {name: complex_values[:, index] for index, name in enumerate(names)}
 
 
-def _codes(codes, dice):
+def _codes(codes, dice, banks):
     codes = np.asarray(codes, dtype=int)
-    if codes.shape == (STATES,):
+    if codes.shape == (banks,):
         codes = np.tile(codes, (dice, 1))
-    if codes.shape != (dice, STATES) or np.any(codes < 0) or np.any(codes >= CODES):
-        raise ValueError(f"codes must be {STATES} codes 0 to 7, or one such row per die")
+    if codes.shape != (dice, banks) or np.any(codes < 0) or np.any(codes >= CODES):
+        raise ValueError(f"codes must be {banks} codes 0 to 7, or one such row per die")
     return codes
 
 
@@ -538,8 +701,8 @@ def dice_deck(parameters, path, dice, codes, sweep, reflections, first=0):
     for index, factors in enumerate(dice):
         die = first + index
         lines.append(path_subckt(f"die{die}", parameters, path, factors))
-        codes_text = " ".join(f"code{bank}={codes[index][bank]}" for bank in range(STATES))
-        for state in range(STATES):
+        codes_text = " ".join(f"code{bank}={codes[index][bank]}" for bank in range(len(path.banks)))
+        for state in range(path.states):
             for direction in directions:
                 copy = f"d{die}s{state}{direction}"
                 driven, loaded = ("in", "out") if direction == "f" else ("out", "in")
@@ -554,13 +717,14 @@ def dice_deck(parameters, path, dice, codes, sweep, reflections, first=0):
     return "\n".join(lines)
 
 
-def dice_sparams(parameters, dice, codes, frequencies, folder, reflections=True, dice_per_run=50, say=print):
-    """S-parameters of the four states of many model dice.
+def dice_sparams(parameters, dice, codes, frequencies, folder, reflections=True, dice_per_run=50, say=print,
+                 bits=2):
+    """S-parameters of every state of many model dice.
 
     parameters: Parameters from block_runs() at the corner in question.
     dice: list of dicts of multiplicative factors keyed by element (see
     element_keys(); a missing key means 1.0).
-    codes: the four bank codes, one row per die or one row for all.
+    codes: a code for each bank (code0 up), one row per die or one row for all.
     frequencies: rising frequencies in Hz.
     Returns "frequency" and the complex arrays "S21", "S11" and "S22" of
     shape (dice, states, frequencies); S22 only with reflections.
@@ -570,10 +734,10 @@ def dice_sparams(parameters, dice, codes, frequencies, folder, reflections=True,
     dice = list(dice)
     if not dice:
         raise ValueError("no dice")
-    codes = _codes(codes, len(dice))
+    path = read_path(bits)
+    codes = _codes(codes, len(dice), len(path.banks))
     frequencies = np.asarray(frequencies, dtype=float)
     sweep, picked = even_grid(frequencies)
-    path = read_path()
     for factors in dice:
         check_factors(path, factors)
     results = {"S21": [], "S11": [], "S22": []}
@@ -587,7 +751,7 @@ def dice_sparams(parameters, dice, codes, frequencies, folder, reflections=True,
         for index in range(len(batch)):
             die = first + index
             s21, s11, s22 = [], [], []
-            for state in range(STATES):
+            for state in range(path.states):
                 copy = f"d{die}s{state}"
                 s21.append(2 * found[f"v({copy}f_out)"])
                 s11.append(2 * found[f"v({copy}f_in)"] - 1)

@@ -15,6 +15,16 @@ CODES = (0, 4, 7)
 # 1 GHz steps, since ngspice's lin 2 gives one point
 SWEEP = f"lin 12 {design.F_TRIM[0]:.6g} {design.F_TRIM[1]:.6g}"
 
+# The 3-bit runs at code 4 span 10 to 60 GHz, which the datasheet's curves
+# are drawn from. Codes 0 and 7 need only the trim frequencies, and lin 3
+# holds both ends.
+WIDE_SWEEP = "lin 51 10e9 60e9"
+ENDS_SWEEP = f"lin 3 {design.F_TRIM[0]:.6g} {design.F_TRIM[1]:.6g}"
+
+# sweep of the model, and of the transistors at each code
+SWEEPS = {2: (SWEEP, {code: SWEEP for code in CODES}),
+          3: (WIDE_SWEEP, {0: ENDS_SWEEP, 4: WIDE_SWEEP, 7: ENDS_SWEEP})}
+
 
 def relative_phases(s21):
     """Phase of each state against state 0, deg, for S21 of shape (codes, states, points)."""
@@ -38,20 +48,27 @@ def phase_deviation(model_s21, transistor_s21):
     return float(deviation[worst]), tuple(int(index) for index in worst)
 
 
-def bank_code4_error(parameters):
-    """Worst |code-4 capacitance - what synthesis absorbed| in percent over the bank sizes."""
+def bank_code4_error(parameters, path):
+    """Code-4 capacitance of the bank on each network's tap against what synthesis absorbed there, in percent.
+
+    The bank is judged on the network whose tap capacitor absorbed it, so a
+    bank cell placed on the wrong network shows.
+    """
+    absorbed = {**design.BANK_CODE4_FF, **design.STAGE_BANK_CODE4_FF}
     errors = {}
-    for cell, absorbed in design.BANK_CELL_CODE4_FF.items():
-        if cell not in parameters.banks:
-            raise BlockRunError(f"no block run of {cell}")
-        found = parameters.banks[cell]["c"][4] * 1e15
-        errors[cell] = 100.0 * (found - absorbed) / absorbed
+    for network, bank in path.tapped():
+        if bank.cell not in parameters.banks:
+            raise BlockRunError(f"no block run of {bank.cell}")
+        if network.name not in absorbed:
+            raise model.ModelError(f"{network.name}: synthesis absorbed no bank there")
+        found = parameters.banks[bank.cell]["c"][4] * 1e15
+        errors[network.name] = 100.0 * (found - absorbed[network.name]) / absorbed[network.name]
     return errors
 
 
-def local_setup(folder, corner):
+def local_setup(folder, corner, bits=2):
     """Inputs for a run outside sign-off, shared with the transistor decks."""
-    inputs = model.local_inputs(folder, corner)
+    inputs = model.local_inputs(folder, corner, bits=bits)
     header = folder / "header.spice"
     header.write_text("\n".join(inputs.header) + "\n")
 
@@ -65,35 +82,40 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="model parameters from block runs, model against transistors")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model_bench"))
     parser.add_argument("--corner", default="tt", help="corner outside sign-off (tt, ss, ff or a named corner)")
+    parser.add_argument("--bits", type=rfdeck.bit_count, default=2, help="2 or 3")
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    circuit = rfdeck.PATHS[args.bits]
+    model_sweep, transistor_sweeps = SWEEPS[args.bits]
 
     inputs = model.signoff_inputs()
     if inputs is None:
         print(f"outside sign-off: corner {args.corner} with the built netlists")
-        inputs = local_setup(folder, args.corner)
+        inputs = local_setup(folder, args.corner, args.bits)
 
     # parameters of this corner
-    parameters = model.block_runs(folder, inputs)
+    path = model.read_path(args.bits)
+    parameters = model.block_runs(folder, inputs, args.bits)
     for name, value in parameters.figures():
         print(f"{name} = {value:.4f}")
-    errors = bank_code4_error(parameters)
-    for cell, error in errors.items():
-        print(f"{cell}_code4_error_pct = {error:.3f}")
+    errors = bank_code4_error(parameters, path)
+    for network, error in errors.items():
+        print(f"{network}_code4_error_pct = {error:.3f}")
     print(f"bank_code4_error_pct = {max(abs(error) for error in errors.values()):.3f}")
 
     # whole path on the model
-    print(f"model: every state at codes {', '.join(map(str, CODES))}, {SWEEP}")
-    grid, found = model.sweep_model(parameters, folder, CODES, SWEEP)
+    print(f"model: every state at codes {', '.join(map(str, CODES))}, {model_sweep}")
+    grid, found = model.sweep_model(parameters, folder, CODES, model_sweep, args.bits)
     picked = [touchstone.index_at(grid, wanted, "model") for wanted in design.F_TRIM]
     model_s = found[:, :, picked]
 
     # whole path on the transistors
     transistor_s = []
     for code in CODES:
-        print(f"transistors: every state at code {code}")
-        grid, found = rfdeck.sweep(folder, f"transistor_c{code}", [code] * rfdeck.STATES, SWEEP)
+        print(f"transistors: every state at code {code}, {transistor_sweeps[code]}")
+        grid, found = rfdeck.sweep(folder, f"transistor_c{code}", [code] * len(circuit.banks),
+                                   transistor_sweeps[code], circuit)
         picked = [touchstone.index_at(grid, wanted, "transistors") for wanted in design.F_TRIM]
         transistor_s.append(found[:, picked])
     transistor_s = np.array(transistor_s)

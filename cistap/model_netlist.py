@@ -1,7 +1,7 @@
 """Subcircuit reader for the model"""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .networks import spice_number
@@ -31,12 +31,29 @@ class Subckt:
     name: str
     ports: list
     instances: list
+    params: dict = field(default_factory=dict)
 
     def instance(self, name):
         for found in self.instances:
             if found.name.lower() == name.lower():
                 return found
         raise NetlistError(f"{self.name}: no instance {name}")
+
+    def bound(self, given=None):
+        """Instances with each {name} value taken from given, else from the .subckt line's defaults."""
+        values = {**self.params, **{key.lower(): value for key, value in (given or {}).items()}}
+        found = []
+        for instance in self.instances:
+            params = {}
+            for key, value in instance.params.items():
+                match = re.fullmatch(r"\{\s*(\w+)\s*\}", value)
+                if match:
+                    if match[1].lower() not in values:
+                        raise NetlistError(f"{self.name}: {instance.name} takes {value}, which has no value")
+                    value = values[match[1].lower()]
+                params[key] = value
+            found.append(Instance(instance.name, instance.nodes, instance.cell, params))
+        return found
 
 
 def number(word):
@@ -80,16 +97,16 @@ def read_subckt(path, name):
         raise NetlistError(f"{path}: netlist is missing")
     # put spaces around '=' so that 'l = 5u' reads as one parameter
     lines = [re.sub(r"\s*=\s*", "=", line) for line in _lines(path.read_text(errors="replace"))]
-    inside, ports, instances = False, None, []
+    inside, ports, defaults, instances = False, None, {}, []
     for line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             inside = True
-            ports, _ = _split(words[2:])
+            ports, defaults = _split(words[2:])
             continue
         if inside and head == ".ends":
-            return Subckt(name, ports, instances)
+            return Subckt(name, ports, instances, defaults)
         if inside:
             if head.startswith("."):
                 raise NetlistError(f"{path}: {name} holds '{words[0]}', which the model does not read")

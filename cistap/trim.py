@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import functools
 import itertools
 import sys
 from pathlib import Path
@@ -60,6 +61,12 @@ def read_tables(bits=2, path=TABLE, stage_path=STAGE_TABLE):
     return np.concatenate([table, read_table(stage_path, rfdeck.STAGE.banks)])
 
 
+@functools.lru_cache(maxsize=None)
+def code_sets(banks):
+    """Every set of codes of the given number of banks, the last bank counting fastest."""
+    return np.array(list(itertools.product(range(CODES), repeat=banks)))
+
+
 def solve(measured_deg, table, bits=2):
     """Codes that minimise the RMS phase error over both frequencies.
 
@@ -72,21 +79,37 @@ def solve(measured_deg, table, bits=2):
     if measured_deg.shape[0] != path.states or table.shape[0] != len(path.banks):
         raise ValueError(f"{bits} bits take {path.states} states and {len(path.banks)} banks, "
                          f"not {measured_deg.shape[0]} and {table.shape[0]}")
-    combos = np.array(list(itertools.product(range(CODES), repeat=len(path.banks))))
-    banks = np.array([path.banks_of(state) for state in range(path.states)])
-    predicted = measured_deg[None, :, :] + table[banks, combos[:, banks]].sum(axis=2)
-    steps = STEP_DEG * np.arange(path.states)[None, :, None]
-    errors = wrap(predicted - predicted[:, :1, :] - steps)
-    per_frequency = np.sqrt(np.mean(errors ** 2, axis=1))
-    cost = np.round(np.mean(per_frequency ** 2, axis=1), 9)
+    count = len(path.banks)
+
+    # Sum each state's squared error over the codes of its own banks and
+    # state 0's only, then spread it over the others. At three bits this
+    # takes a tenth of the time of predicting every state for all 8^6 sets.
+    reference = path.banks_of(0)
+    total = np.zeros((CODES,) * count)
+    for state in range(path.states):
+        involved = sorted(set(path.banks_of(state)) | set(reference))
+        grid = code_sets(len(involved))
+        column = {bank: index for index, bank in enumerate(involved)}
+        moved = sum(table[bank, grid[:, column[bank]]] for bank in path.banks_of(state))
+        base = sum(table[bank, grid[:, column[bank]]] for bank in reference)
+        errors = wrap(measured_deg[state] + moved - measured_deg[0] - base - STEP_DEG * state)
+        term = np.mean(errors ** 2, axis=1).reshape((CODES,) * len(involved))
+        total = total + term.reshape([CODES if bank in column else 1 for bank in range(count)])
+    cost = np.round(total.reshape(-1) / path.states, 9)
 
     # At two bits only equal residuals tie, and the set nearest reset wins;
     # at three, sets near the best tie and the stage codes nearest reset win.
-    tie, preferred = (0.0, list(range(len(path.banks)))) if bits == 2 else (STAGE_TIE_DEG, list(rfdeck.STAGE.banks))
+    combos = code_sets(count)
+    tie, preferred = (0.0, list(range(count))) if bits == 2 else (STAGE_TIE_DEG, list(rfdeck.STAGE.banks))
     near = np.sqrt(cost) <= np.sqrt(cost.min()) + tie
     distance = np.sum(np.abs(combos[:, preferred] - RESET_CODE), axis=1)
-    best = np.lexsort((cost, distance, ~near))[0]
-    return tuple(int(code) for code in combos[best]), per_frequency[best]
+    chosen = combos[np.lexsort((cost, distance, ~near))[0]]
+
+    # residual of the chosen set at each frequency
+    banks = np.array([path.banks_of(state) for state in range(path.states)])
+    predicted = measured_deg + table[banks, chosen[banks]].sum(axis=1)
+    errors = wrap(predicted - predicted[:1] - STEP_DEG * np.arange(path.states)[:, None])
+    return tuple(int(code) for code in chosen), np.sqrt(np.mean(errors ** 2, axis=0))
 
 
 def scan_word(codes):

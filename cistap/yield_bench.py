@@ -11,10 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, design, figures, model, touchstone, trim, trim_bench, yield_dice, yield_plot, yield_runs
+from . import corners, design, figures, model, rfdeck, touchstone, trim, trim_bench, yield_dice, yield_plot, yield_runs
 
 STEP_HZ = 0.25e9
-STATES = trim.STATES
 
 
 class YieldError(RuntimeError):
@@ -58,33 +57,35 @@ def sweep_frequencies(step_hz=STEP_HZ):
     return np.linspace(low, high, int(round((high - low) / step_hz)) + 1)
 
 
-def trim_dice(s21_reset, table):
+def trim_dice(s21_reset, table, bits=2):
     """Codes, predicted residuals and range flags of every die from S21 at reset code.
 
     s21_reset has shape (dice, states, frequencies) at design.F_TRIM, and each
     die goes through the product solver as a tester's die does.
     """
+    states = rfdeck.PATHS[bits].states
     s21_reset = np.asarray(s21_reset)
-    if s21_reset.ndim != 3 or s21_reset.shape[1:] != (STATES, len(design.F_TRIM)):
-        raise YieldError(f"reset-code S21 of shape {s21_reset.shape}, (dice, {STATES}, "
+    if s21_reset.ndim != 3 or s21_reset.shape[1:] != (states, len(design.F_TRIM)):
+        raise YieldError(f"reset-code S21 of shape {s21_reset.shape}, (dice, {states}, "
                          f"{len(design.F_TRIM)}) expected")
     if not np.all(np.isfinite(s21_reset)) or np.any(s21_reset == 0):
         raise YieldError("reset-code S21 holds a zero or non-finite value")
     codes, residuals = [], []
     for die in s21_reset:
-        chosen, residual = trim.solve(np.angle(die, deg=True), table)
+        chosen, residual = trim.solve(np.angle(die, deg=True), table, bits)
         codes.append(chosen)
         residuals.append(residual)
     residuals = np.asarray(residuals)
     return np.asarray(codes, dtype=int), residuals, np.any(residuals > trim.LIMIT_DEG, axis=1)
 
 
-def trimmed_errors(frequency, s21):
+def trimmed_errors(frequency, s21, bits=2):
     """Worst RMS phase error of each die over both trim bands, s21 of shape (dice, states, points)."""
     s21 = np.asarray(s21)
     frequency = np.asarray(frequency, dtype=float)
-    if s21.ndim != 3 or s21.shape[1] != STATES or s21.shape[2] != frequency.size:
-        raise YieldError(f"swept S21 of shape {s21.shape} on {frequency.size} points")
+    states = rfdeck.PATHS[bits].states
+    if s21.ndim != 3 or s21.shape[1] != states or s21.shape[2] != frequency.size:
+        raise YieldError(f"swept S21 of shape {s21.shape} on {frequency.size} points, {states} states expected")
     inside = np.zeros(frequency.size, dtype=bool)
     for low, high in trim_bench.BANDS:
         mask = figures.band(frequency, low, high)
@@ -161,34 +162,40 @@ def header_text(header_lines):
 
 def local_sigmas(path, netlist_text, header, stats, folder):
     """Local sigma of every capacitor and on-resistance key of the model."""
-    sp4t = yield_dice.subcircuit_lines(netlist_text, "sp4t")
-    switches = yield_dice.sp4t_switches(sp4t)
-    ports = yield_dice.cmim_areas(sp4t)
-    if len(ports) != 1:
-        raise YieldError(f"the SP4T holds {len(ports)} cap_cmim, one (C1) expected")
+    devices, ports = {}, {}
+    for cell, throws in path.switch_cells().items():
+        lines = yield_dice.subcircuit_lines(netlist_text, cell)
+        devices[cell] = yield_dice.switch_devices(lines, throws, cell)
+        areas = list(yield_dice.cmim_areas(lines).values())
+        if len(areas) != 1:
+            raise YieldError(f"the {cell} holds {len(areas)} cap_cmim, one (C1) expected")
+        ports[cell] = areas[0]
     units = {}
     for bank in path.banks:
         units[bank.key] = yield_dice.bank_units(yield_dice.subcircuit_lines(netlist_text, bank.cell), bank.cell)
-    devices = list(switches.values()) + [unit for _, unit in units.values()]
-    sensitivity = yield_runs.switch_sensitivities(folder, header, devices)
+    fingers = [unit for switches in devices.values() for unit in switches.values()]
+    sensitivity = yield_runs.switch_sensitivities(folder, header, fingers + [unit for _, unit in units.values()])
 
     caps, on = {}, {}
     for network in path.networks:
         for element, (width, length) in network.capacitors.items():
             caps[f"{network.key}.{element.lower()}"] = yield_dice.cap_sigma(stats, width * length)
     for switch in path.switches:
-        caps[f"{switch.key}.cport"] = yield_dice.cap_sigma(stats, next(iter(ports.values())))
-        for name, fingers in switches.items():
-            on[f"{switch.key}.{name}"] = yield_dice.switch_sigma(stats, fingers, *sensitivity[fingers])
+        caps[f"{switch.key}.cport"] = yield_dice.cap_sigma(stats, ports[switch.cell])
+        for name, unit in devices[switch.cell].items():
+            on[f"{switch.key}.{name}"] = yield_dice.switch_sigma(stats, unit, *sensitivity[unit])
     for key, (area, unit) in units.items():
         caps[f"{key}.c"] = yield_dice.bank_sigma(stats, area)
         on[f"{key}.r"] = yield_dice.switch_sigma(stats, unit, *sensitivity[unit], parallel=yield_dice.RESET_UNITS_ON)
     return caps, on
 
 
-def flat(sp4t, banks):
-    """Block-run figures that the MOS parameters move, the banks' at reset code."""
-    found = {f"sp4t.{name}": value for name, value in sp4t.items() if yield_dice.MOS_KEY.match(f"sw_in.{name}")}
+def flat(switches, banks):
+    """Block-run figures that the MOS parameters move, by cell, the banks' at reset code."""
+    found = {}
+    for cell, values in switches.items():
+        found.update({f"{cell}.{name}": value for name, value in values.items()
+                      if yield_dice.MOS_KEY.match(f"sw_in.{name}")})
     for cell, values in banks.items():
         for name in ("c", "r"):
             found[f"{cell}.{name}"] = values[name][trim.RESET_CODE]
@@ -196,20 +203,21 @@ def flat(sp4t, banks):
 
 
 def mos_runs(path, inputs, header, parameters, folder):
-    """Log ratios of SP4T and bank block runs under the kit's global MOS statistics, by die key."""
+    """Log ratios of switch and bank block runs under the kit's global MOS statistics, by die key."""
     runs = []
     for seed in yield_runs.STAT_SEEDS:
         stat = model.Inputs(header=yield_runs.statistical_header(header, seed).splitlines(), netlist=inputs.netlist)
-        sp4t = model.sp4t_block_run(folder / f"seed{seed}", stat)
+        switches = {cell: model.switch_block_run(folder / f"seed{seed}", stat, cell, throws)
+                    for cell, throws in path.switch_cells().items()}
         banks = model.bank_block_run(folder / f"seed{seed}", stat, path.wire_lengths())
-        runs.append(flat(sp4t, banks))
-    logs = yield_dice.log_ratios(flat(parameters.sp4t, parameters.banks), runs)
+        runs.append(flat(switches, banks))
+    logs = yield_dice.log_ratios(flat(parameters.switches, parameters.banks), runs)
 
     moved = {}
     for switch in path.switches:
         for name, value in logs.items():
-            if name.startswith("sp4t."):
-                moved[f"{switch.key}.{name.removeprefix('sp4t.')}"] = value
+            if name.startswith(f"{switch.cell}."):
+                moved[f"{switch.key}.{name.removeprefix(f'{switch.cell}.')}"] = value
     for bank in path.banks:
         for name in ("c", "r"):
             moved[f"{bank.key}.{name}"] = logs[f"{bank.cell}.{name}"]
@@ -218,8 +226,12 @@ def mos_runs(path, inputs, header, parameters, folder):
 
 def write_dice(path, codes, errors, flags):
     """One row a die: its codes, trimmed error and range flag, for the datasheet's histogram."""
-    lines = ["die,code0,code1,code2,code3,rms_error_deg,out_of_range"]
-    for die, (row, error, flag) in enumerate(zip(np.asarray(codes), errors, flags)):
+    codes = np.asarray(codes, dtype=int)
+    if codes.ndim != 2 or len(codes) != len(errors) or len(errors) != len(flags):
+        raise YieldError(f"codes of shape {codes.shape} for {len(errors)} errors and {len(flags)} flags")
+    banks = [f"code{bank}" for bank in range(codes.shape[1])]
+    lines = [",".join(["die", *banks, "rms_error_deg", "out_of_range"])]
+    for die, (row, error, flag) in enumerate(zip(codes, errors, flags)):
         lines.append(",".join([str(die), *(str(int(code)) for code in row), f"{error:.4f}", str(int(bool(flag)))]))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -230,39 +242,49 @@ def pick(frequency, s21, wanted):
 
 
 DICE_FILE = "dice.csv"
+FOLDERS = {2: "build/yield", 3: "build/yield3"}
+
+# The 3-bit dice run five to a deck, because ngspice's matrix reorder grows
+# faster than the deck. 100 dice took 40 s of ngspice CPU at 50 a deck and
+# 17 s at 5.
+DICE_PER_RUN = {2: 50, 3: 5}
 
 
-def run(corner, seed, count, folder, table):
+def run(corner, seed, count, folder, table, bits=2):
     folder.mkdir(parents=True, exist_ok=True)
-    inputs = model.signoff_inputs() or model.local_inputs(folder / "inputs", corner=corner)
+    inputs = model.signoff_inputs() or model.local_inputs(folder / "inputs", corner=corner, bits=bits)
     header = header_text(inputs.header)
     netlist_text = Path(inputs.netlist).read_text()
     stats = yield_dice.read_kit_statistics()
-    path = model.read_path()
+    path = model.read_path(bits)
+    cells = list(path.switch_cells())
+    states = rfdeck.PATHS[bits].states
 
     print(f"block runs of the model at {corner}")
-    parameters = model.block_runs(folder / "blocks", inputs)
+    parameters = model.block_runs(folder / "blocks", inputs, bits)
 
     print("switch sensitivities for the kit's nmos mismatch")
     cap_sigmas, switch_sigmas = local_sigmas(path, netlist_text, header, stats, folder / "sensitivity")
     mos_logs = None
     if yield_dice.global_draws(corner):
         seeds = yield_runs.STAT_SEEDS
-        print(f"SP4T and bank block runs under mos_tt_stat, seeds {seeds[0]} to {seeds[-1]}")
+        print(f"{', '.join(cells)} and bank block runs under mos_tt_stat, seeds {seeds[0]} to {seeds[-1]}")
         mos_logs = mos_runs(path, inputs, header, parameters, folder / "statistics")
     spread = yield_dice.build_spread(corner, path.keys(), stats, cap_sigmas, switch_sigmas, mos_logs)
 
-    print(f"drawing {count} dice with seed {seed} ({cpu_seconds():.0f} s CPU so far)")
+    print(f"drawing {count} dice with seed {seed}, {len(spread.coils)} coils a die ({cpu_seconds():.0f} s CPU so far)")
     dice = yield_dice.draw(spread, count, seed)
 
-    print(f"reset-code S21 of every die at 28 and 39 GHz ({cpu_seconds():.0f} s CPU so far)")
-    reset = model.dice_sparams(parameters, dice, [trim.RESET_CODE] * STATES, list(design.F_TRIM),
-                               folder / "reset", reflections=False)
-    codes, residuals, flags = trim_dice(pick(reset["frequency"], reset["S21"], design.F_TRIM), table)
+    print(f"reset-code S21 of the {states} states of every die at 28 and 39 GHz ({cpu_seconds():.0f} s CPU so far)")
+    reset = model.dice_sparams(parameters, dice, [trim.RESET_CODE] * len(path.banks), list(design.F_TRIM),
+                               folder / "reset", reflections=False, dice_per_run=DICE_PER_RUN[bits], bits=bits)
+    print(f"trimming every die with the {bits}-bit product solver ({cpu_seconds():.0f} s CPU so far)")
+    codes, residuals, flags = trim_dice(pick(reset["frequency"], reset["S21"], design.F_TRIM), table, bits)
 
     print(f"sweeping every die at its own codes over both trim bands ({cpu_seconds():.0f} s CPU so far)")
-    swept = model.dice_sparams(parameters, dice, codes, sweep_frequencies(), folder / "trimmed", reflections=False)
-    errors = trimmed_errors(swept["frequency"], swept["S21"])
+    swept = model.dice_sparams(parameters, dice, codes, sweep_frequencies(), folder / "trimmed", reflections=False,
+                               dice_per_run=DICE_PER_RUN[bits], bits=bits)
+    errors = trimmed_errors(swept["frequency"], swept["S21"], bits)
     counted = tally(errors, flags)
     write_dice(folder / DICE_FILE, codes, errors, flags)
 
@@ -288,6 +310,12 @@ def run(corner, seed, count, folder, table):
         "bank_c_mismatch_pct": 100.0 * max(cap_sigmas[f"{bank.key}.c"] for bank in path.banks),
         "coil_tolerance_pct": 100.0 * spread.coil_tolerance,
     }
+
+    # add the stage's switch sigmas at three bits
+    for level in path.levels[1:]:
+        key = f"{level.switches[0].key}.ron0"
+        found["stage_ron_global_sigma_pct"] = global_sigma(key)
+        found["stage_ron_mismatch_pct"] = 100.0 * switch_sigmas[key]
     for name, where in stats.sources.items():
         print(f"yield: {name} read from {where}")
     return found, errors, flags
@@ -295,19 +323,21 @@ def run(corner, seed, count, folder, table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim model dice with the product solver and count those that meet 7 deg")
+    parser.add_argument("--bits", type=rfdeck.bit_count, default=2, help="2 for the 2-bit macro, 3 for the 3-bit one")
     parser.add_argument("--corner", default="tt", help="tt, ss, ff or a corner of corners.limits.toml (outside sign-off)")
     parser.add_argument("--seed", default=None, help="default: SIGNOFF_SEED")
     parser.add_argument("--dice", type=int, default=yield_dice.DICE)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--table", default=str(trim.TABLE))
+    parser.add_argument("--stage-table", default=str(trim.STAGE_TABLE))
     parser.add_argument("--plot", action="store_true", help="draw the histogram into the folder")
     args = parser.parse_args(argv)
     try:
         typed, corner = corner_from(args.corner)
         seed = seed_from(args.seed)
-        folder = Path(args.folder or f"build/yield/{typed}")
-        table = trim.read_table(args.table)
-        figures_found, errors, flags = run(corner, seed, args.dice, folder, table)
+        folder = Path(args.folder) if args.folder else Path(FOLDERS[args.bits]) / typed
+        table = trim.read_tables(args.bits, args.table, args.stage_table)
+        figures_found, errors, flags = run(corner, seed, args.dice, folder, table, args.bits)
     except (YieldError, yield_dice.DrawError, touchstone.TouchstoneError, FileNotFoundError, ValueError,
             RuntimeError) as error:
         print(f"yield: {error}", file=sys.stderr)
@@ -316,8 +346,9 @@ def main(argv=None):
     for name, value in figures_found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if args.plot:
+        macro = "CISTAP model" if args.bits == 2 else "CISTAP 3-bit model"
         path = yield_plot.histogram(errors, flags, trim.LIMIT_DEG, folder / yield_plot.PLOT_NAME,
-                                    f"CISTAP model, {len(errors)} dice at {corner}, seed {seed}")
+                                    f"{macro}, {len(errors)} dice at {corner}, seed {seed}")
         print(f"histogram written to {path}")
     print(f"yield: {cpu_seconds():.1f} s of CPU at {corner}, ngspice included")
     return 0

@@ -177,8 +177,8 @@ def nmos_lines(lines):
             yield words[1], words[3], line
 
 
-def sp4t_switches(lines, throws=4):
-    """Series (ronK) and shunt (rshK) devices of each throw of the SP4T."""
+def switch_devices(lines, throws=4, cell="sp4t"):
+    """Series (ronK) and shunt (rshK) devices of each throw of an SP4T or SPDT cell."""
     found = {}
     for drain, source, line in nmos_lines(lines):
         ends = {drain, source}
@@ -191,8 +191,8 @@ def sp4t_switches(lines, throws=4):
     wanted = [f"{kind}{throw}" for kind in ("ron", "rsh") for throw in range(throws)]
     missing = [name for name in wanted if name not in found]
     if missing:
-        raise DrawError(f"SP4T netlist has no devices for {', '.join(missing)}")
-    return {name: _alike(f"SP4T {name}", found[name]) for name in wanted}
+        raise DrawError(f"{cell} netlist has no devices for {', '.join(missing)}")
+    return {name: _alike(f"{cell} {name}", found[name]) for name in wanted}
 
 
 def bank_units(lines, cell):
@@ -247,10 +247,12 @@ def switch_sigma(stats, fingers, vt_sensitivity, length_sensitivity, parallel=1)
     return math.sqrt(vt ** 2 + mobility ** 2 + length ** 2) / math.sqrt(fingers.count * parallel)
 
 
-COIL_KEY = re.compile(r"^(apn_\w+\.(la1|la2|lb2)|sw_(in|out)\.(l0|l1|lt[0-3]))$")
-CAP_KEY = re.compile(r"^(apn_\w+\.(ca1|cb1|ca2a|ca2b|cb2)|sw_(in|out)\.cport|bank[0-3]\.c)$")
-SWITCH_KEY = re.compile(r"^(sw_(in|out)\.(ron|rsh)[0-3]|bank[0-3]\.r)$")
-MOS_KEY = re.compile(r"^(sw_(in|out)\.(ron[0-3]|con[0-3]|coff[0-3]|rsh[0-3]|csh[0-3]|chub)|bank[0-3]\.[cr])$")
+# element groups by key, with the level's prefix (stage.) at three bits
+LEVEL = r"^(?:\w+\.)?"
+COIL_KEY = re.compile(LEVEL + r"(apn\w+\.(la1|la2|lb2)|sw_(in|out)\.(l0|l1|lt\d))$")
+CAP_KEY = re.compile(LEVEL + r"(apn\w+\.(ca1|cb1|ca2a|ca2b|cb2)|sw_(in|out)\.cport|bank\d\.c)$")
+SWITCH_KEY = re.compile(LEVEL + r"(sw_(in|out)\.(ron|rsh)\d|bank\d\.r)$")
+MOS_KEY = re.compile(LEVEL + r"(sw_(in|out)\.(ron\d|con\d|coff\d|rsh\d|csh\d|chub)|bank\d\.[cr])$")
 
 
 @dataclass

@@ -40,3 +40,22 @@ def test_missing_or_incomplete_reports_fail(tmp_path):
         area.logic_area(tmp_path)
     log.write_text("cell_count = 64\ncore_area_um2 = 3374.7800\n")
     assert area.logic_area(tmp_path) == 3374.78
+
+
+def test_three_bit_macro_counts_the_stage():
+    print("3-bit macro: the 2-bit parts, two SPDTs with their match, the stage's pair and lines")
+    sources = [(area.ROOT / "circuits" / f"{name}.spice", copies) for name, copies in area.THREE_BIT.sources]
+    coils, capacitors = area.passives(sources)
+    assert len(coils) == 4 * 3 + 2 * 6 + 2 * 3 + 2 * 4
+    assert len(capacitors) == 6 * 5
+    assert 250e-12 in coils and 95e-12 in coils
+    assert area.THREE_BIT.drawn == {"sp4t": 2, "trim_bank": 3, "trim_bank_fine": 3, "gate_driver": 4,
+                                    "spdt": 2, "gate_driver_stage": 2}
+    assert sum(count * length for count, length in area.THREE_BIT.lines) == 8 * 150 + 4 * 400 + 500
+
+
+def test_parameter_without_default_fails(tmp_path):
+    netlist = tmp_path / "match.spice"
+    netlist.write_text(".subckt match a b l0=95p\nXL0 a m coil l={l0} q=15\nXL1 m b coil l={l1} q=15\n.ends\n")
+    with pytest.raises(ValueError, match="l1"):
+        area.passives([(netlist, 1)])

@@ -1,6 +1,7 @@
 """Figures of the logic and flow benches"""
 
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -63,6 +64,33 @@ def test_logic_bench_refuses_other_widths(say):
         logic_bench.main(["--bits", "4"])
 
 
+# checks of the live benches, with no failure and no unknown after reset
+LIVE_COUNTS = {
+    2: {"checks": 17343, "failures": 0, "reset_checks": 9098, "reset_unknowns": 0},
+    3: {"checks": 36246, "failures": 0, "reset_checks": 9403, "reset_unknowns": 0},
+}
+
+
+@pytest.mark.parametrize("bits", sorted(logic_bench.WIDTHS))
+def test_logic_benches_pass_on_the_rtl(bits, tmp_path, capsys, say):
+    say(f"running the {bits}-bit benches in Icarus")
+    assert logic_bench.main(["--bits", str(bits), "--folder", str(tmp_path)]) == 0
+    found = dict(re.findall(r"(?m)^(\w+) = (\d+)$", capsys.readouterr().out))
+    assert {name: int(value) for name, value in found.items()} == LIVE_COUNTS[bits]
+
+
+def test_reference_register_is_shared(say):
+    shared = (BENCH_FOLDER / "scan_tester.svh").read_text()
+    for bits, (_, benches, codes, _) in logic_bench.WIDTHS.items():
+        name = next(name for name in benches if name.startswith("ctrl"))
+        source = (BENCH_FOLDER / f"{name}.sv").read_text()
+        say(f"{name}: {len(codes)} codes, reference register from scan_tester.svh")
+        assert re.search(rf"(?m)^  localparam int CODES = {len(codes)};$", source)
+        for definition in ("function automatic logic [BITS-1:0] word_of", "function automatic int model_code",
+                           "task automatic model_shift", "task automatic check_codes", "logic model [BITS];"):
+            assert definition in shared and definition not in source
+
+
 @pytest.mark.parametrize("case, names", [
     ("ctrl_stopped.txt", CTRL),
     ("ctrl_garbled.txt", CTRL),
@@ -122,6 +150,28 @@ def test_flow_configs_name_their_design_and_sources(bits, say):
     assert selects == (["sel"] if bits == 2 else ["sel", "sel180"])
     assert all(f"{port}[*]" in sdc for port in ports if port != "scan_out")
     assert "set_max_delay 2.0" in sdc
+
+
+def evaluated(config, folder):
+    """Variables of a flow configuration as make expands them."""
+    probe = folder / f"probe_{config.stem}.mk"
+    probe.write_text(f"include {config}\n"
+                     "$(foreach name,$(sort $(filter-out MAKEFILE_LIST,$(.VARIABLES))),$(if $(filter file,$(origin $(name))),"
+                     "$(info $(name)=$($(name)))))\n"
+                     "all: ;@:\n")
+    listed = subprocess.run(["make", "--no-print-directory", "-f", str(probe)], capture_output=True, text=True)
+    assert listed.returncode == 0, listed.stderr
+    return dict(line.split("=", 1) for line in listed.stdout.splitlines())
+
+
+def test_flow_config3_changes_only_design_sources_constraints_and_area(tmp_path, say):
+    settings = evaluated(flow_bench.WIDTHS[2][1], tmp_path)
+    settings3 = evaluated(flow_bench.WIDTHS[3][1], tmp_path)
+    changed = sorted(name for name in settings.keys() | settings3.keys() if settings.get(name) != settings3.get(name))
+    say(f"config3.mk over config.mk: {', '.join(changed)}")
+    assert changed == ["CORE_AREA", "DESIGN_NAME", "DESIGN_NICKNAME", "DIE_AREA", "SDC_FILE", "VERILOG_FILES"]
+    assert settings3["DESIGN_NAME"] == flow_bench.WIDTHS[3][0]
+    assert settings3["PROJECT_DIR"] == str(ROOT)
 
 
 def test_flow_report_worst_in_either_corner(say):

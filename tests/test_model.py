@@ -1,5 +1,6 @@
 """Verilog-A model, its block runs and the model bench's figures"""
 
+import dataclasses
 import subprocess
 from pathlib import Path
 
@@ -48,6 +49,16 @@ Csh2 x22 0 26f
 Coff3 h2 x23 14f
 Rsh3 x23 0 33
 Csh3 x23 0 27f"""),
+    "spdt": ("h1 x10 h2 x20", """* SPDT with throw 0 on, from the hub to the throw
+Nsw p1 h1 x10 x11 0 spdt_va state=0 ron0=13 ron1=17 con0=22f con1=25f coff0=20f coff1=23f
++ rsh0=50 rsh1=56 csh0=25f csh1=28f chub=32f cport=65f rport=27k
+Ch h2 0 32f
+Ron h2 x20 13
+Con h2 x20 22f
+Csh0 x20 0 25f
+Coff1 h2 x21 23f
+Rsh1 x21 0 56
+Csh1 x21 0 28f"""),
     "bank": ("k1 kt1 k2 kt2", """* bank at code 5 across a 10 Ohm through path
 Rk1 k1 kt1 10
 Nbank kt1 0 bank_va code=5 c0=1p c1=1p c2=1p c3=1p c4=1p c5=150f c6=1p c7=1p r0=1 r1=1 r2=1 r3=1 r4=1 r5=3 r6=1 r7=1
@@ -96,15 +107,19 @@ def typical_parameters(header):
     for throw in range(4):
         sp4t.update({f"ron{throw}": 21.7, f"con{throw}": 14.4e-15, f"coff{throw}": 12.8e-15,
                      f"rsh{throw}": 32.4, f"csh{throw}": 25.1e-15})
+    spdt = {"chub": 32.2e-15, "cport": 65.5e-15, "rport": 27.7e3}
+    for throw in range(2):
+        spdt.update({f"ron{throw}": 13.7, f"con{throw}": 22.7e-15, f"coff{throw}": 20.1e-15,
+                     f"rsh{throw}": 51.8, f"csh{throw}": 25.6e-15})
     passives = {"cmim_area": 1.5e-15, "cmim_edge": 40e-18, "cmim_series": 0.055, "bleed_r": 36.9e3,
                 "bleed_c": 1.5e-15}
     banks = {"trim_bank": {"c": [120e-15 + 15e-15 * code for code in range(8)], "r": [1.9] * 8},
              "trim_bank_fine": {"c": [69e-15 + 6.9e-15 * code for code in range(8)], "r": [2.9] * 8}}
-    return blockruns.Parameters(sp4t, passives, banks, header)
+    return blockruns.Parameters({"sp4t": sp4t, "spdt": spdt}, passives, banks, header)
 
 
 def test_verilog_a_blocks_match_plain_spice(tmp_path):
-    print("APN sections, SP4T and bank on the Verilog-A model and as plain elements")
+    print("APN sections, SP4T, SPDT and bank on the Verilog-A model and as plain elements")
     for block in BLOCKS:
         va, plain = compare(tmp_path / block, block)
         phase = np.degrees(np.angle(va / plain))
@@ -140,6 +155,43 @@ def test_planted_cmim_and_bleed_come_back():
     assert found["bleed_c"] == pytest.approx(1.8e-15, rel=1e-5)
 
 
+# SPDT stand-in of tests/cases/model/spdt_standin.spice
+STANDIN = {"ron0": 12.0, "con0": 22e-15, "coff0": 20e-15, "rsh0": 50.0, "csh0": 25e-15,
+           "ron1": 15.0, "con1": 24e-15, "coff1": 21e-15, "rsh1": 55.0, "csh1": 27e-15,
+           "chub": 32e-15, "cport": 65e-15, "rport": 27e3}
+
+
+@pytest.fixture(scope="module")
+def standin_run(tmp_path_factory):
+    """Switch block run of the SPDT stand-in, its folder and parameters."""
+    folder = tmp_path_factory.mktemp("standin")
+    inputs = blockruns.Inputs([".param vdd=1.2"], CASES / "spdt_standin.spice")
+    return folder, blockruns.switch_block_run(folder, inputs, "spdt", 2)
+
+
+def test_standin_spdt_comes_back(standin_run):
+    print("SPDT stand-in of plain elements: each throw's own values from the switch block run")
+    _, found = standin_run
+    # the stand-in's switches add 1 mOhm to ron and rsh and 2e-5 of con
+    assert found == pytest.approx(STANDIN, rel=1e-4)
+
+
+def test_missing_or_garbled_switch_run_fails(standin_run, tmp_path):
+    print("missing and cut switch block-run outputs")
+    folder, _ = standin_run
+    with pytest.raises(blockruns.BlockRunError, match="missing"):
+        blockruns.read_switch(tmp_path, "spdt", 2)
+    for state in range(2):
+        text = (folder / f"spdt_state{state}.txt").read_text()
+        (tmp_path / f"spdt_state{state}.txt").write_text(text)
+    lines = text.splitlines()
+    (tmp_path / "spdt_state1.txt").write_text("\n".join(lines[:3] + [lines[3][:40]] + lines[4:]) + "\n")
+    with pytest.raises(blockruns.BlockRunError, match="cut"):
+        blockruns.read_switch(tmp_path, "spdt", 2)
+    with pytest.raises(blockruns.BlockRunError, match="no column"):
+        blockruns.read_switch(folder, "spdt", 3)
+
+
 def synthetic_sp4t(values):
     """Node admittance of a lumped SP4T for each throw on."""
     omega = 2 * np.pi * GRID
@@ -173,7 +225,7 @@ def test_sp4t_parameters_per_throw():
         values.update({f"ron{throw}": 18.0 + throw, f"con{throw}": (13 + throw) * 1e-15,
                        f"coff{throw}": (11 + 0.5 * throw) * 1e-15, f"rsh{throw}": 30.0 + 2 * throw,
                        f"csh{throw}": (24 + throw) * 1e-15})
-    found = blockruns.sp4t_parameters(GRID, synthetic_sp4t(values))
+    found = blockruns.switch_parameters(GRID, synthetic_sp4t(values))
     assert found == pytest.approx(values, rel=1e-9)
 
 
@@ -231,14 +283,32 @@ def test_phase_deviation_worst_in_both_orders():
 
 
 def test_bank_error_worst_of_both_sizes():
-    print("code-4 error of the bank sizes, larger on either one")
+    print("code-4 error of the bank on each network, larger on either size")
     parameters = typical_parameters([])
+    path = model.read_path()
+    absorbed = model_bench.design.BANK_CELL_CODE4_FF
     for cell, other in (("trim_bank", "trim_bank_fine"), ("trim_bank_fine", "trim_bank")):
-        absorbed = model_bench.design.BANK_CELL_CODE4_FF
         parameters.banks[cell]["c"][4] = absorbed[cell] * 0.9e-15
         parameters.banks[other]["c"][4] = absorbed[other] * 1.02e-15
-        errors = model_bench.bank_code4_error(parameters)
-        assert errors[cell] == pytest.approx(-10.0) and errors[other] == pytest.approx(2.0)
+        errors = model_bench.bank_code4_error(parameters, path)
+        for network, bank in path.tapped():
+            assert errors[network.name] == pytest.approx(-10.0 if bank.cell == cell else 2.0)
+
+
+def test_bank_error_judged_per_network():
+    print("the stage's two bank sizes swapped: each tap misses what its network absorbed")
+    parameters = typical_parameters([])
+    for cell, absorbed in model_bench.design.BANK_CELL_CODE4_FF.items():
+        parameters.banks[cell]["c"][4] = absorbed * 1e-15
+    path = model.read_path(3)
+    assert max(map(abs, model_bench.bank_code4_error(parameters, path).values())) == pytest.approx(0.0, abs=1e-9)
+    stage = path.levels[1]
+    cells = [bank.cell for bank in stage.banks]
+    stage.banks = [dataclasses.replace(bank, cell=cell) for bank, cell in zip(stage.banks, reversed(cells))]
+    errors = model_bench.bank_code4_error(parameters, path)
+    assert errors["apn180_p135"] == pytest.approx(100 * (96.5 / 179.3 - 1))
+    assert errors["apn180_ref"] == pytest.approx(100 * (179.3 / 96.5 - 1))
+    assert errors["apn_p90"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_keys_and_factors():
@@ -258,6 +328,35 @@ def test_keys_and_factors():
         model.path_subckt("die", parameters, factors={"apn_m45.cb3": 1.0})
     with pytest.raises(ValueError, match="positive"):
         model.path_subckt("die", parameters, factors={"apn_m45.cb1": -1.0})
+
+
+def test_keys_by_bit_count():
+    print("die keys: the 2-bit ones as recorded, every 3-bit one unique, the stage's apart")
+    recorded = (CASES / "two_bit_keys.txt").read_text().split()
+    two, three = model.element_keys(2), model.element_keys(3)
+    assert two == recorded
+    assert len(set(three)) == len(three)
+    stage = [key for key in three if key not in two]
+    assert len(stage) == len(three) - len(two)
+    assert stage and all(key.startswith("stage.") for key in stage)
+    for key in ("stage.sw_in.ron1", "stage.sw_out.lt0", "stage.apn180_p135.cb2", "stage.apn180_ref.la1",
+                "stage.bank1.c"):
+        assert key in stage
+
+
+def test_three_bit_netlist_by_level():
+    print("3-bit model: a subcircuit a level, joined by the interstage line, factors on their own level")
+    parameters = typical_parameters([])
+    plain = model.path_subckt("die", parameters, model.read_path(3))
+    assert ".subckt die_fine rf_in rf_out vss state=0 code0=4 code1=4 code2=4 code3=4" in plain
+    assert ".subckt die_stage rf_in rf_out vss state=0 code4=4 code5=4" in plain
+    assert "Xline_mid mid_a mid_b vss rf_line len=500" in plain
+    moved = model.path_subckt("die", parameters, model.read_path(3), factors={"stage.bank0.c": 1.1, "bank0.c": 0.9})
+    lines = plain.splitlines()
+    changed = [index for index, (a, b) in enumerate(zip(lines, moved.splitlines())) if a != b]
+    stage_start = lines.index(".subckt die_stage rf_in rf_out vss state=0 code4=4 code5=4")
+    assert [index > stage_start for index in changed] == [False, True]
+    assert all(lines[index].startswith("+ c0=") for index in changed)
 
 
 def test_even_grid():
@@ -283,3 +382,20 @@ def test_dice_match_the_model_sp(tmp_path):
     # other states see that network only through an off throw.
     moved = np.abs(np.angle(dice["S21"][1] / s[1][:, picked, 1, 0], deg=True))
     assert np.max(moved[[0, 2, 3]]) < 0.05 and np.min(moved[1]) > 0.5
+
+
+def test_three_bit_dice_match_the_model_sp(tmp_path):
+    print("3-bit: one die through the dice decks against the model's .sp at code 4, the stage's bank moved on another")
+    parameters = typical_parameters([".lib cornerCAP.lib cap_typ"])
+    grid, s = model.sweep_model(parameters, tmp_path / "sp", (4,), "lin 12 28e9 39e9", bits=3)
+    picked = [touchstone.index_at(grid, value) for value in (28e9, 39e9)]
+    dice = model.dice_sparams(parameters, [{}, {"stage.apn180_ref.cb1": 1.3}], [4] * 6, (28e9, 39e9),
+                              tmp_path / "dice", bits=3)
+    assert dice["S21"].shape == (2, 8, 2)
+    for name, row, column in (("S21", 1, 0), ("S11", 0, 0), ("S22", 1, 1)):
+        assert dice[name][0] == pytest.approx(s[0][:, picked, row, column], abs=1e-6)
+    # States 4 to 7 take the stage's path 1, the reference network. The
+    # others see it through the SPDT's off throws, about 0.1 deg.
+    moved = np.abs(np.angle(dice["S21"][1] / s[0][:, picked, 1, 0], deg=True))
+    print(f"moved by {np.max(moved[:4]):.3f} deg off the path and {np.min(moved[4:]):.3f} deg on it")
+    assert np.max(moved[:4]) < 0.3 and np.min(moved[4:]) > 1.0

@@ -2,15 +2,17 @@
 
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 from matplotlib import image
 
-from cistap import design, model, trim, trim_bench, yield_bench, yield_dice, yield_plot, yield_runs
+from cistap import design, model, rfdeck, trim, trim_bench, yield_bench, yield_dice, yield_plot, yield_runs
 
-CASES = Path(__file__).resolve().parent / "cases" / "yield"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "yield"
 OUTER = ("ss_hot", "ss_cold", "ff_hot", "ff_cold")
 NETWORKS = [name for name, *_ in design.NETWORKS]
 SP4T_PARAMETERS = [f"{kind}{throw}" for kind in ("ron", "con", "coff", "rsh", "csh") for throw in range(4)] + ["chub"]
@@ -96,7 +98,7 @@ def test_missing_kit_file_fails(tmp_path, say):
 def test_devices_and_capacitors_from_netlist(say):
     say("planted finger sizes of the SP4T and the bank come back")
     text = (CASES / "cells.spice").read_text()
-    switches = yield_dice.sp4t_switches(yield_dice.subcircuit_lines(text, "sp4t"))
+    switches = yield_dice.switch_devices(yield_dice.subcircuit_lines(text, "sp4t"))
     assert switches["ron2"] == yield_dice.Fingers(3, 2.0, 0.15)
     assert switches["rsh3"] == yield_dice.Fingers(2, 1.5, 0.15)
     area, unit = yield_dice.bank_units(yield_dice.subcircuit_lines(text, "trim_bank"), "trim_bank")
@@ -105,12 +107,27 @@ def test_devices_and_capacitors_from_netlist(say):
     assert list(yield_dice.cmim_areas(yield_dice.subcircuit_lines(text, "sp4t")).values()) == [pytest.approx(36.0)]
 
 
+def test_spdt_devices_from_netlist(say):
+    say("planted finger sizes of the SPDT and the fine bank come back")
+    text = (CASES / "cells.spice").read_text()
+    lines = yield_dice.subcircuit_lines(text, "spdt")
+    switches = yield_dice.switch_devices(lines, 2, "spdt")
+    assert sorted(switches) == ["ron0", "ron1", "rsh0", "rsh1"]
+    assert switches["ron1"] == yield_dice.Fingers(4, 2.5, 0.13)
+    assert switches["rsh0"] == yield_dice.Fingers(2, 2.0, 0.13)
+    assert list(yield_dice.cmim_areas(lines).values()) == [pytest.approx(25.0)]
+    area, unit = yield_dice.bank_units(yield_dice.subcircuit_lines(text, "trim_bank_fine"), "trim_bank_fine")
+    assert area == pytest.approx(4.0) and unit == yield_dice.Fingers(2, 3.0, 0.13)
+    with pytest.raises(yield_dice.DrawError, match="spdt netlist has no devices for ron2"):
+        yield_dice.switch_devices(lines, 4, "spdt")
+
+
 def test_netlist_without_a_throw_fails(say):
     say("an SP4T with throw 3's series fingers cut out")
     text = (CASES / "cells.spice").read_text()
     lines = [line for line in yield_dice.subcircuit_lines(text, "sp4t") if not ("hub" in line and "t3" in line)]
     with pytest.raises(yield_dice.DrawError, match="ron3"):
-        yield_dice.sp4t_switches(lines)
+        yield_dice.switch_devices(lines)
     with pytest.raises(yield_dice.DrawError, match="no complete subcircuit"):
         yield_dice.subcircuit_lines(text, "sp4t_missing")
 
@@ -205,14 +222,15 @@ def test_unknown_model_key_fails(say):
         yield_dice.build_spread("ss_hot", model_keys() + ["apn_0.lx9"], stats, spread.caps, spread.switches)
 
 
-def test_model_keys_all_fit_a_group(say):
-    say("every element key of the model is drawn by some group")
-    keys = model.element_keys()
+@pytest.mark.parametrize("bits, coils", [(2, 24), (3, 38)])
+def test_model_keys_all_fit_a_group(bits, coils, say):
+    say(f"every element key of the {bits}-bit model is drawn by some group, {coils} coils among them")
+    keys = model.element_keys(bits)
     stats = yield_dice.read_kit_statistics(CASES / "kit")
     caps = {key: 0.001 for key in keys if yield_dice.CAP_KEY.match(key)}
     switches = {key: 0.001 for key in keys if yield_dice.SWITCH_KEY.match(key)}
     spread = yield_dice.build_spread("ss_hot", keys, stats, caps, switches)
-    assert len(spread.coils) == 24
+    assert len(spread.coils) == coils
 
 
 @pytest.mark.parametrize("corner", ["xx", "", "TT", "sf"])
@@ -280,12 +298,13 @@ def test_switch_sensitivities_from_planted_currents(monkeypatch, say):
 
 
 def test_block_run_figures_that_mos_moves(say):
-    say("SP4T figures but its port resistor, and each bank at reset code")
+    say("SP4T and SPDT figures but their port capacitor and resistor, and each bank at reset code")
     sp4t = {"ron0": 20.0, "coff1": 1e-14, "chub": 4e-14, "cport": 9e-14, "rport": 1e5}
+    spdt = {"ron1": 9.0, "csh0": 2e-14, "cport": 6e-14, "rport": 1e5}
     banks = {"trim_bank": {"c": [float(code) for code in range(8)], "r": [10.0 + code for code in range(8)]}}
-    found = yield_bench.flat(sp4t, banks)
-    assert found == {"sp4t.ron0": 20.0, "sp4t.coff1": 1e-14, "sp4t.chub": 4e-14,
-                     "trim_bank.c": 4.0, "trim_bank.r": 14.0}
+    found = yield_bench.flat({"sp4t": sp4t, "spdt": spdt}, banks)
+    assert found == {"sp4t.ron0": 20.0, "sp4t.coff1": 1e-14, "sp4t.chub": 4e-14, "spdt.ron1": 9.0,
+                     "spdt.csh0": 2e-14, "trim_bank.c": 4.0, "trim_bank.r": 14.0}
 
 
 # trim and count
@@ -412,8 +431,8 @@ def test_histogram_is_written(tmp_path, say):
         yield_plot.histogram(errors[:10], flags, 7.0, tmp_path / "bad.png", "test")
 
 
-def test_dice_file_round_trip(tmp_path):
-    print("dice file: codes, errors and flags read back as written")
+def test_dice_file_round_trip(tmp_path, say):
+    say("dice file: codes, errors and flags read back as written")
     codes = np.array([[4, 4, 4, 4], [1, 6, 3, 5]])
     path = tmp_path / yield_bench.DICE_FILE
     yield_bench.write_dice(path, codes, [1.25, 8.5], [False, True])
@@ -421,3 +440,166 @@ def test_dice_file_round_trip(tmp_path):
     assert list(table["code1"]) == [4, 6]
     assert list(table["rms_error_deg"]) == [1.25, 8.5]
     assert list(table["out_of_range"]) == [0, 1]
+
+
+# three bits
+
+def three_bit_reset(table, codes, offsets):
+    """Reset-code S21 at 28 and 39 GHz of dice whose bank offsets the given codes undo, plus planted offsets."""
+    path = rfdeck.THREE_BIT
+    ideal = np.array([[-90.0 + 45 * state] * len(design.F_TRIM) for state in range(path.states)])
+    phases = []
+    for die, extra in zip(codes, offsets):
+        phase = ideal + extra
+        for state in range(path.states):
+            for bank in path.banks_of(state):
+                phase[state] -= table[bank, die[bank]]
+        phases.append(phase)
+    return 0.5 * np.exp(1j * np.radians(np.array(phases)))
+
+
+def three_bit_sweep(frequency, errors):
+    """Eight-state S21 on the sweep grid, each die's RMS error planted on state 5 alone."""
+    steps = np.exp(-1j * np.radians(90 - 45 * np.arange(8)))[:, None]
+    delay = np.exp(-2j * np.pi * frequency * 60e-12)
+    found = []
+    for error in errors:
+        die = steps * delay
+        die[5] *= np.exp(1j * np.radians(error * math.sqrt(8)))
+        found.append(die)
+    return np.array(found)
+
+
+def test_three_bit_count_in_both_orders(say):
+    say("four 3-bit dice: 2.0 and 7.0 deg meet, 7.5 deg misses, and one out of trim range at 1.0 deg is a miss")
+    table = trim.read_tables(3)
+    codes = [(4, 6, 2, 5, 4, 6), (1, 4, 7, 3, 4, 2), (4, 4, 4, 4, 4, 4), (4, 4, 4, 4, 4, 4)]
+    offsets = np.zeros((4, 8, len(design.F_TRIM)))
+    offsets[3, 6] = 60.0
+    reset = three_bit_reset(table, codes, offsets)
+    frequency = yield_bench.sweep_frequencies()
+    swept = three_bit_sweep(frequency, [2.0, 7.0, 7.5, 1.0])
+
+    counts = []
+    for order in (slice(None), slice(None, None, -1)):
+        chosen, residuals, flags = yield_bench.trim_dice(reset[order], table, bits=3)
+        assert chosen.shape == (4, 6) and residuals.shape == (4, 2)
+        errors = yield_bench.trimmed_errors(frequency, swept[order], bits=3)
+        counts.append(yield_bench.tally(errors, flags))
+        assert [tuple(row) for row in chosen[order]][:2] == codes[:2]
+        assert list(flags[order]) == [False, False, False, True]
+        assert errors[order] == pytest.approx([2.0, 7.0, 7.5, 1.0])
+    assert counts[0] == counts[1]
+    assert (counts[0].dice, counts[0].met, counts[0].out_of_range) == (4, 2, 1)
+    assert counts[0].yield_pct == pytest.approx(50.0)
+
+
+def test_three_bit_shapes_are_checked(say):
+    say("four-state S21 refused at three bits, eight-state S21 at two")
+    table = trim.read_tables(3)
+    with pytest.raises(yield_bench.YieldError, match="8"):
+        yield_bench.trim_dice(np.ones((2, 4, 2), dtype=complex), table, bits=3)
+    frequency = yield_bench.sweep_frequencies()
+    swept = three_bit_sweep(frequency, [1.0])
+    with pytest.raises(yield_bench.YieldError, match="4 states"):
+        yield_bench.trimmed_errors(frequency, swept)
+    with pytest.raises(yield_bench.YieldError, match="8 states"):
+        yield_bench.trimmed_errors(frequency, swept[:, :4], bits=3)
+
+
+def test_three_bit_dice_file_round_trip(tmp_path, say):
+    say("3-bit dice file: six codes a die, errors and flags read back as written")
+    codes = np.array([[4, 4, 4, 4, 4, 4], [1, 6, 3, 5, 0, 7], [7, 0, 2, 2, 3, 5]])
+    path = tmp_path / yield_bench.DICE_FILE
+    yield_bench.write_dice(path, codes, [1.25, 8.5, 6.75], [False, True, False])
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    assert table.dtype.names == ("die", *(f"code{bank}" for bank in range(6)), "rms_error_deg", "out_of_range")
+    assert np.array_equal(np.column_stack([table[f"code{bank}"] for bank in range(6)]), codes)
+    assert list(table["rms_error_deg"]) == [1.25, 8.5, 6.75]
+    assert list(table["out_of_range"]) == [0, 1, 0]
+    with pytest.raises(yield_bench.YieldError):
+        yield_bench.write_dice(path, codes[:2], [1.25, 8.5, 6.75], [False, True, False])
+
+
+def make_yield(*arguments):
+    if shutil.which("make") is None:
+        pytest.fail("make is not installed")
+    return subprocess.run(["make", "-n", "--no-print-directory", "yield", *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_make_yield_at_three_bits(say):
+    say("make yield BITS=3 CORNER=ss_hot YIELD_SEED=4 runs the 3-bit bench into build/yield3")
+    dry = make_yield("BITS=3", "CORNER=ss_hot", "YIELD_SEED=4")
+    assert dry.returncode == 0, dry.stderr
+    assert ("-m cistap.yield_bench --bits 3 --corner 'ss_hot' --seed 4" in dry.stdout
+            and "--folder build/yield3/ss_hot --plot" in dry.stdout)
+    say("without BITS, and with BITS=2, the 2-bit bench into build/yield")
+    for arguments in ((), ("BITS=2",)):
+        dry = make_yield("CORNER=ss_hot", *arguments)
+        assert dry.returncode == 0, dry.stderr
+        assert "--bits 2 --corner 'ss_hot' --seed 1" in dry.stdout and "--folder build/yield/ss_hot " in dry.stdout
+
+
+@pytest.mark.parametrize("bits", ["4", "1", "x"])
+def test_make_yield_refuses_other_bit_counts(bits, say):
+    say(f"make yield BITS={bits} stops before anything is built")
+    dry = make_yield(f"BITS={bits}")
+    assert dry.returncode == 2
+    assert f"yield: BITS={bits} is refused; BITS takes 2 or 3" in dry.stderr
+    assert dry.stdout.strip() == ""
+
+
+def planted_sensitivities(folder, header, devices):
+    return {device: (1.0 + 0.1 * index, 0.5) for index, device in enumerate(dict.fromkeys(devices))}
+
+
+def test_three_bit_local_sigmas_cover_the_spdt(monkeypatch, say):
+    say("local sigmas of the 3-bit model on the planted cells: every SPDT and stage bank key, sized as planted")
+    monkeypatch.setattr(yield_runs, "switch_sensitivities", planted_sensitivities)
+    path = model.read_path(3)
+    stats = yield_dice.read_kit_statistics(CASES / "kit")
+    caps, switches = yield_bench.local_sigmas(path, (CASES / "cells.spice").read_text(), "* tt", stats, "unused")
+    keys = path.keys()
+    assert sorted(caps) == sorted(key for key in keys if yield_dice.CAP_KEY.match(key))
+    assert sorted(switches) == sorted(key for key in keys if yield_dice.SWITCH_KEY.match(key))
+    for switch in ("stage.sw_in", "stage.sw_out"):
+        assert {f"{switch}.{kind}{throw}" for kind in ("ron", "rsh") for throw in range(2)} <= set(switches)
+        assert caps[f"{switch}.cport"] == pytest.approx(0.025 / 5.0)
+    assert switches["stage.sw_out.ron1"] != switches["sw_out.ron1"]
+    assert switches["stage.sw_in.rsh0"] == switches["stage.sw_out.rsh0"]
+    assert caps["stage.bank1.c"] == pytest.approx(0.025 / 2.0 / 2)
+    assert caps["stage.bank0.c"] == caps["bank0.c"] and caps["stage.bank1.c"] == caps["bank3.c"]
+    spread = yield_dice.build_spread("ss_hot", keys, stats, caps, switches)
+    assert len(spread.switches) == len(switches) and len(spread.caps) == len(caps)
+
+
+def test_three_bit_mos_runs_move_the_spdt(monkeypatch, tmp_path, say):
+    say("statistical runs planted 10 % apart: SPDT keys take the SPDT's log ratios, SP4T keys the SP4T's")
+    path = model.read_path(3)
+    nominal = {"sp4t": {name: 1.0 for name in SP4T_PARAMETERS + ["cport", "rport"]},
+               "spdt": {f"{kind}{throw}": 1.0 for kind in ("ron", "con", "coff", "rsh", "csh") for throw in range(2)}}
+    nominal["spdt"].update(chub=1.0, cport=1.0, rport=1.0)
+    banks = {cell: {"c": [1.0] * 8, "r": [1.0] * 8} for cell in ("trim_bank", "trim_bank_fine")}
+    seeds = iter(range(100))
+
+    def switch_run(folder, inputs, cell, throws):
+        assert (cell, throws) in (("sp4t", 4), ("spdt", 2))
+        factor = 1.1 if cell == "spdt" else 0.9
+        return {name: factor for name in nominal[cell]}
+
+    def bank_run(folder, inputs, cells):
+        next(seeds)
+        return {cell: {"c": [1.2] * 8, "r": [1.0] * 8} for cell in cells}
+
+    monkeypatch.setattr(model, "switch_block_run", switch_run)
+    monkeypatch.setattr(model, "bank_block_run", bank_run)
+    parameters = model.Parameters(nominal, {}, banks)
+    inputs = model.Inputs([], tmp_path / "cells.spice")
+    header = ".lib cornerMOSlv.lib mos_tt\n.temp 27\n"
+    moved = yield_bench.mos_runs(path, inputs, header, parameters, tmp_path)
+    assert next(seeds) == len(yield_runs.STAT_SEEDS)
+    assert sorted(moved) == sorted(key for key in path.keys() if yield_dice.MOS_KEY.match(key))
+    assert moved["stage.sw_out.ron1"] == pytest.approx([math.log(1.1)] * 8)
+    assert moved["sw_in.chub"] == pytest.approx([math.log(0.9)] * 8)
+    assert moved["stage.bank1.c"] == pytest.approx([math.log(1.2)] * 8)

@@ -16,7 +16,6 @@ module ctrl3_tb;
   localparam int STATES = 8;
   localparam int PHASE_BITS = 3;
   localparam int CODES = 6;
-  localparam int BITS = 18;
   localparam int RESET_CODE = 4;
   localparam int RANDOM_WORDS = 100;
   localparam int SHOWN = 20;
@@ -40,11 +39,6 @@ module ctrl3_tb;
   int failures = 0;
   int checks = 0;
   int seed = 5678;
-
-  // reference register in scan-word order
-  // Position 0 holds the first bit of a word (trim5[2]) and drives scan_out,
-  // position 17 the last (trim0[0]).
-  logic model [BITS];
 
   // relative phase of each 2-bit path (sel), from its state table
   function automatic int path_degrees(input int path);
@@ -78,29 +72,7 @@ module ctrl3_tb;
     return pairs == 1 ? found : 'x;
   endfunction
 
-  // scan word of six codes, first bit in bit 17
-  function automatic logic [BITS-1:0] word_of(input int code0, input int code1, input int code2,
-                                              input int code3, input int code4, input int code5);
-    int codes [CODES];
-    logic [BITS-1:0] word;
-    codes[0] = code0;
-    codes[1] = code1;
-    codes[2] = code2;
-    codes[3] = code3;
-    codes[4] = code4;
-    codes[5] = code5;
-    for (int position = 0; position < BITS; position++)
-      word[BITS - 1 - position] = (codes[CODES - 1 - position / 3] >> (2 - position % 3)) & 1;
-    return word;
-  endfunction
-
-  function automatic int model_code(input int bank);
-    int code = 0;
-    for (int bit_index = 0; bit_index < 3; bit_index++)
-      code |= int'(model[(CODES - 1 - bank) * 3 + 2 - bit_index]) << bit_index;
-    return code;
-  endfunction
-
+  // trim outputs by bank
   function automatic logic [2:0] trim_of(input int bank);
     case (bank)
       0: return trim0;
@@ -112,53 +84,9 @@ module ctrl3_tb;
     endcase
   endfunction
 
-  task automatic model_reset();
-    logic [BITS-1:0] word;
-    word = word_of(RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE);
-    for (int position = 0; position < BITS; position++) model[position] = word[BITS - 1 - position];
-  endtask
-
-  task automatic model_shift(input logic data);
-    for (int position = 0; position < BITS - 1; position++) model[position] = model[position + 1];
-    model[BITS - 1] = data;
-  endtask
-
-  task automatic expect_bits(input string what, input logic [BITS-1:0] got, input logic [BITS-1:0] want);
-    checks++;
-    if (got !== want) begin
-      failures++;
-      if (failures <= SHOWN) $display("FAIL at %0.1f ns: %s is %b, expected %b", $realtime, what, got, want);
-    end
-  endtask
-
+  // selects of the phase word
   task automatic check_selects(input string when);
     expect_bits($sformatf("sel180 and sel for phase %b %s", phase, when), {sel180, sel}, selects_of(phase));
-  endtask
-
-  // compare every output with the reference
-  task automatic check_outputs(input string when);
-    check_selects(when);
-    for (int bank = 0; bank < CODES; bank++)
-      expect_bits($sformatf("trim%0d %s", bank, when), trim_of(bank), model_code(bank));
-    expect_bits($sformatf("scan_out %s", when), scan_out, model[0]);
-  endtask
-
-  // compare the codes with known values
-  task automatic check_codes(input string when, input int code0, input int code1, input int code2,
-                             input int code3, input int code4, input int code5);
-    int codes [CODES];
-    codes[0] = code0;
-    codes[1] = code1;
-    codes[2] = code2;
-    codes[3] = code3;
-    codes[4] = code4;
-    codes[5] = code5;
-    for (int bank = 0; bank < CODES; bank++)
-      expect_bits($sformatf("trim%0d %s", bank, when), trim_of(bank), codes[bank]);
-  endtask
-
-  task automatic check_reset_codes(input string when);
-    check_codes(when, RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE);
   endtask
 
   // hold both selects one-hot at every move
@@ -211,7 +139,7 @@ module ctrl3_tb;
   logic [BITS-1:0] solver_word;
   logic [BITS-1:0] word;
   logic [BITS-1:0] previous;
-  int codes [CODES];
+  codes_t codes;
 
   initial begin
     phase = 3'd0;
@@ -254,44 +182,44 @@ module ctrl3_tb;
     if (!$value$plusargs("solver_word=%b", solver_word)) begin
       failures++;
       $display("FAIL: no +solver_word given");
-      solver_word = word_of(1, 6, 3, 5, 2, 7);
+      solver_word = word_of('{1, 6, 3, 5, 2, 7});
     end
     $display("solver word %b for codes 1, 6, 3, 5, 2, 7", solver_word);
-    expect_bits("bench word for codes 1, 6, 3, 5, 2, 7 against the solver word", word_of(1, 6, 3, 5, 2, 7), solver_word);
+    expect_bits("bench word for codes 1, 6, 3, 5, 2, 7 against the solver word", word_of('{1, 6, 3, 5, 2, 7}), solver_word);
     load(solver_word, "the solver word");
-    check_codes("after the solver word", 1, 6, 3, 5, 2, 7);
+    check_codes("after the solver word", '{1, 6, 3, 5, 2, 7});
 
     // hold the register with scan_en low
     $display("scan_en low for 24 clocks");
     repeat (24) cycle(1'b0, 1'($random(seed)), 3'($random(seed)), "with scan_en low");
-    check_codes("after 24 clocks with scan_en low", 1, 6, 3, 5, 2, 7);
+    check_codes("after 24 clocks with scan_en low", '{1, 6, 3, 5, 2, 7});
 
     // read the word back while loading seeded random codes
     $display("%0d random words, each read back while the next loads", RANDOM_WORDS);
     previous = solver_word;
     for (int count = 0; count < RANDOM_WORDS; count++) begin
       for (int bank = 0; bank < CODES; bank++) codes[bank] = $random(seed) & 7;
-      word = word_of(codes[0], codes[1], codes[2], codes[3], codes[4], codes[5]);
+      word = word_of(codes);
       load_and_read(word, previous, $sformatf("random word %0d", count));
-      check_codes($sformatf("after random word %0d (%b)", count, word), codes[0], codes[1], codes[2], codes[3], codes[4], codes[5]);
+      check_codes($sformatf("after random word %0d (%b)", count, word), codes);
       previous = word;
     end
 
     // load a word with scan_en dropped for three clocks after bit 5
     $display("load with a gap in scan_en");
-    word = word_of(2, 7, 0, 3, 6, 1);
+    word = word_of('{2, 7, 0, 3, 6, 1});
     for (int index = 0; index < BITS; index++) begin
       cycle(1'b1, word[BITS - 1 - index], phase, "loading with a gap");
       if (index == 4) repeat (3) cycle(1'b0, 1'($random(seed)), phase, "in the scan_en gap");
     end
-    check_codes("after a load with a gap", 2, 7, 0, 3, 6, 1);
+    check_codes("after a load with a gap", '{2, 7, 0, 3, 6, 1});
 
     // reset in mid-shift after 5, 12 and 17 bits
     for (int round = 0; round < 3; round++) begin
       int bits_before;
       bits_before = round == 0 ? 5 : round == 1 ? 12 : 17;
       $display("reset after %0d bits of a load", bits_before);
-      word = word_of(6, 1, 5, 2, 0, 3);
+      word = word_of('{6, 1, 5, 2, 0, 3});
       for (int index = 0; index < bits_before; index++) cycle(1'b1, word[BITS - 1 - index], phase, "before a reset");
       rst_n = 1'b0;
       model_reset();
@@ -303,15 +231,15 @@ module ctrl3_tb;
       repeat (3) cycle(1'b1, 1'($random(seed)), phase, "in a mid-shift reset");
       release_reset();
       check_reset_codes("after a mid-shift reset");
-      word = word_of(5, 3, 6, 1, 7, 2);
+      word = word_of('{5, 3, 6, 1, 7, 2});
       load(word, "a word after the reset");
-      check_codes("after a full load that follows a reset", 5, 3, 6, 1, 7, 2);
+      check_codes("after a full load that follows a reset", '{5, 3, 6, 1, 7, 2});
     end
 
     // read the last word back
     $display("read back at scan_out");
-    load_and_read(word_of(0, 0, 0, 0, 0, 0), word, "a zero word");
-    check_codes("after the zero word", 0, 0, 0, 0, 0, 0);
+    load_and_read(word_of('{0, 0, 0, 0, 0, 0}), word, "a zero word");
+    check_codes("after the zero word", '{0, 0, 0, 0, 0, 0});
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -14,7 +14,7 @@ module ctrl_tb;
 
   localparam int STATES = 4;
   localparam int PHASE_BITS = 2;
-  localparam int BITS = 12;
+  localparam int CODES = 4;
   localparam int RESET_CODE = 4;
   localparam int RANDOM_WORDS = 100;
   localparam int SHOWN = 20;
@@ -37,33 +37,9 @@ module ctrl_tb;
   int checks = 0;
   int seed = 1234;
 
-  // reference register in scan-word order
-  // Position 0 holds the first bit of a word (trim3[2]) and drives scan_out,
-  // position 11 the last (trim0[0]).
-  logic model [BITS];
-
-  // scan word of four codes, first bit in bit 11
-  function automatic logic [BITS-1:0] word_of(input int code0, input int code1, input int code2, input int code3);
-    int codes [STATES];
-    logic [BITS-1:0] word;
-    codes[0] = code0;
-    codes[1] = code1;
-    codes[2] = code2;
-    codes[3] = code3;
-    for (int position = 0; position < BITS; position++)
-      word[BITS - 1 - position] = (codes[STATES - 1 - position / 3] >> (2 - position % 3)) & 1;
-    return word;
-  endfunction
-
-  function automatic int model_code(input int state);
-    int code = 0;
-    for (int bit_index = 0; bit_index < 3; bit_index++)
-      code |= int'(model[(STATES - 1 - state) * 3 + 2 - bit_index]) << bit_index;
-    return code;
-  endfunction
-
-  function automatic logic [2:0] trim_of(input int state);
-    case (state)
+  // trim outputs by bank
+  function automatic logic [2:0] trim_of(input int bank);
+    case (bank)
       0: return trim0;
       1: return trim1;
       2: return trim2;
@@ -71,42 +47,9 @@ module ctrl_tb;
     endcase
   endfunction
 
-  task automatic model_reset();
-    logic [BITS-1:0] word;
-    word = word_of(RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE);
-    for (int position = 0; position < BITS; position++) model[position] = word[BITS - 1 - position];
-  endtask
-
-  task automatic model_shift(input logic data);
-    for (int position = 0; position < BITS - 1; position++) model[position] = model[position + 1];
-    model[BITS - 1] = data;
-  endtask
-
-  task automatic expect_bits(input string what, input logic [11:0] got, input logic [11:0] want);
-    checks++;
-    if (got !== want) begin
-      failures++;
-      if (failures <= SHOWN) $display("FAIL at %0.1f ns: %s is %b, expected %b", $realtime, what, got, want);
-    end
-  endtask
-
-  // compare every output with the reference
-  task automatic check_outputs(input string when);
+  // one-hot select of the phase word
+  task automatic check_selects(input string when);
     expect_bits($sformatf("sel for phase %0d %s", phase, when), sel, 4'b0001 << phase);
-    for (int state = 0; state < STATES; state++)
-      expect_bits($sformatf("trim%0d %s", state, when), trim_of(state), model_code(state));
-    expect_bits($sformatf("scan_out %s", when), scan_out, model[0]);
-  endtask
-
-  // compare the codes with known values
-  task automatic check_codes(input string when, input int code0, input int code1, input int code2, input int code3);
-    int codes [STATES];
-    codes[0] = code0;
-    codes[1] = code1;
-    codes[2] = code2;
-    codes[3] = code3;
-    for (int state = 0; state < STATES; state++)
-      expect_bits($sformatf("trim%0d %s", state, when), trim_of(state), codes[state]);
   endtask
 
   `include "scan_tester.svh"
@@ -114,7 +57,7 @@ module ctrl_tb;
   logic [BITS-1:0] solver_word;
   logic [BITS-1:0] word;
   logic [BITS-1:0] previous;
-  int codes [STATES];
+  codes_t codes;
 
   initial begin
     phase = 2'd0;
@@ -127,11 +70,11 @@ module ctrl_tb;
     $display("reset and release");
     @(posedge scan_clk);
     #(IDLE);
-    check_codes("in reset", RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE);
+    check_reset_codes("in reset");
     repeat (3) cycle(1'b1, 1'b0, phase, "in reset with scan_en high");
     release_reset();
     check_outputs("after reset");
-    check_codes("after reset", RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE);
+    check_reset_codes("after reset");
 
     // decode every phase word from every other
     $display("decoder: every phase word from every other");
@@ -150,64 +93,64 @@ module ctrl_tb;
     if (!$value$plusargs("solver_word=%b", solver_word)) begin
       failures++;
       $display("FAIL: no +solver_word given");
-      solver_word = word_of(1, 6, 3, 5);
+      solver_word = word_of('{1, 6, 3, 5});
     end
     $display("solver word %b for codes 1, 6, 3, 5", solver_word);
-    expect_bits("bench word for codes 1, 6, 3, 5 against the solver word", word_of(1, 6, 3, 5), solver_word);
+    expect_bits("bench word for codes 1, 6, 3, 5 against the solver word", word_of('{1, 6, 3, 5}), solver_word);
     load(solver_word, "the solver word");
-    check_codes("after the solver word", 1, 6, 3, 5);
+    check_codes("after the solver word", '{1, 6, 3, 5});
 
     // hold the register with scan_en low
     $display("scan_en low for 16 clocks");
     repeat (16) cycle(1'b0, 1'($random(seed)), 2'($random(seed)), "with scan_en low");
-    check_codes("after 16 clocks with scan_en low", 1, 6, 3, 5);
+    check_codes("after 16 clocks with scan_en low", '{1, 6, 3, 5});
 
     // read the word back while loading seeded random codes
     $display("%0d random words, each read back while the next loads", RANDOM_WORDS);
     previous = solver_word;
     for (int count = 0; count < RANDOM_WORDS; count++) begin
-      for (int state = 0; state < STATES; state++) codes[state] = $random(seed) & 7;
-      word = word_of(codes[0], codes[1], codes[2], codes[3]);
+      for (int bank = 0; bank < CODES; bank++) codes[bank] = $random(seed) & 7;
+      word = word_of(codes);
       load_and_read(word, previous, $sformatf("random word %0d", count));
-      check_codes($sformatf("after random word %0d (%b)", count, word), codes[0], codes[1], codes[2], codes[3]);
+      check_codes($sformatf("after random word %0d (%b)", count, word), codes);
       previous = word;
     end
 
     // load a word with scan_en dropped for three clocks after bit 5
     $display("load with a gap in scan_en");
-    word = word_of(2, 7, 0, 3);
+    word = word_of('{2, 7, 0, 3});
     for (int index = 0; index < BITS; index++) begin
       cycle(1'b1, word[BITS - 1 - index], phase, "loading with a gap");
       if (index == 4) repeat (3) cycle(1'b0, 1'($random(seed)), phase, "in the scan_en gap");
     end
-    check_codes("after a load with a gap", 2, 7, 0, 3);
+    check_codes("after a load with a gap", '{2, 7, 0, 3});
 
     // reset in mid-shift after 5 and after 11 bits
     for (int round = 0; round < 2; round++) begin
       int bits_before;
       bits_before = round == 0 ? 5 : 11;
       $display("reset after %0d bits of a load", bits_before);
-      word = word_of(6, 1, 5, 2);
+      word = word_of('{6, 1, 5, 2});
       for (int index = 0; index < bits_before; index++) cycle(1'b1, word[BITS - 1 - index], phase, "before a reset");
       rst_n = 1'b0;
       model_reset();
       #(1.0);
       check_outputs("1 ns into a mid-shift reset");
-      check_codes("in a mid-shift reset", RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE);
+      check_reset_codes("in a mid-shift reset");
       @(posedge scan_clk);
       #(IDLE);
       repeat (3) cycle(1'b1, 1'($random(seed)), phase, "in a mid-shift reset");
       release_reset();
-      check_codes("after a mid-shift reset", RESET_CODE, RESET_CODE, RESET_CODE, RESET_CODE);
-      word = word_of(5, 3, 6, 1);
+      check_reset_codes("after a mid-shift reset");
+      word = word_of('{5, 3, 6, 1});
       load(word, "a word after the reset");
-      check_codes("after a full load that follows a reset", 5, 3, 6, 1);
+      check_codes("after a full load that follows a reset", '{5, 3, 6, 1});
     end
 
     // read the last word back
     $display("read back at scan_out");
-    load_and_read(word_of(0, 0, 0, 0), word, "a zero word");
-    check_codes("after the zero word", 0, 0, 0, 0);
+    load_and_read(word_of('{0, 0, 0, 0}), word, "a zero word");
+    check_codes("after the zero word", '{0, 0, 0, 0});
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
