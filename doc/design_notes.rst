@@ -386,3 +386,14 @@ Sign-off past 30 minutes on eight cores
   step and 8 ns dwells; the trim tables run their eight codes side by side;
   and the tests run beside sign-off. CI then took 25.5 minutes and 187.8 CPU
   minutes (run of e1e1505).
+
+3-bit yield bench at four minutes a corner
+  The first yield3 run took 227 s of CPU at tt. The 3-bit solver predicted
+  every state for all 8^6 code sets, about 0.6 s a die, so 125 s went to 200
+  trims, and 50 dice a deck took ngspice about twice as long as ten decks of
+  five, because its matrix ordering grows faster than the deck. The solver
+  now sums each state's squared error over the codes of its own banks and
+  state 0's only and spreads it over the rest, 0.054 s a die with the same
+  codes and residuals on 61 test dice at each bit count, and the 3-bit dice
+  run five to a deck. yield3 then took 128 s at tt, with the same dice file
+  to the byte, and the 2-bit yield's dice file did not change.

@@ -165,9 +165,11 @@ and the test or run that covers it. R19 to R26 come from a reading of the
      - serious
      - The bank's block run includes its tap wire, and agreement is the worst
        over codes 0, 4 and 7.
-     - row ``model_agreement`` (worst over states, codes 0, 4 and 7 and
-       both frequencies); row ``bank_code4_error`` on the bank's block run;
-       planted fault ``tests/faults/fine_bank_unit_enlarged.patch``
+     - row ``model_agreement`` of both configurations (worst over states,
+       codes 0, 4 and 7 and both frequencies, eight states at three bits);
+       row ``bank_code4_error`` on the bank at each network's tap, in both;
+       planted faults ``tests/faults/fine_bank_unit_enlarged.patch`` and,
+       at three bits, ``tests/faults/stage_bank_sizes_swapped.patch``
    * - R16
      - The walk, the extracted SP4T and the other benches put CI past its
        30-minute aim and near its limit on two cores.

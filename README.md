@@ -37,9 +37,10 @@ as extracted from their layout.
 
 ## Results
 
-Every figure below comes from the CI run of commit e1e1505 on a clean clone
+Every figure below comes from the CI run of commit b744401 on a clean clone
 with an empty HOME (`.ci/run`, green; `signoff run signoff/cistap.toml`
-ends SIGNOFF OPEN, with trim reach the only open row). The gate drivers are
+ends SIGNOFF OPEN, with trim reach the only open row). Every 2-bit figure
+read there as in the runs of e1e1505 and dcbf37d to its last printed digit. The gate drivers are
 drawn and simulated as extracted, and the trim table was simulated on them.
 Against the run of 75be05a, where the drivers were their schematic, the
 settling time fell from 1.78 to 1.76 ns and the trimmed error from 1.55 to
@@ -159,6 +160,7 @@ machine:
 | b28352f | scan and scan3 benches; idle and scan decks at reltol 1e-3 | 36.3 min | 244.6 min |
 | e1e1505 | walk at 1.8 ps and 8 ns dwells; trim tables' codes side by side; tests beside sign-off | 25.5 min | 187.8 min |
 | dcbf37d | shared inputs of the RF-off benches, pulse-train clocks in idle and idle3, bench comments | 24.0 min | 178.7 min |
+| b744401 | model3 and yield3 at five corners, the stage's bank fault, the trim solver summed by state | 23.6 min | 161.9 min |
 
 By the single runs at tt quoted in the decks, b28352f should have taken
 about 6 CPU minutes off the run of f42ecd7 (scan, scan3 and the fault's
@@ -176,6 +178,16 @@ which ends the run. The build, the trim tables included, takes 25 s before
 sign-off starts, and the tests run beside sign-off (112 s there). No
 two-core run was made with the drawn SPDT and drivers; the two-core time of
 73.6 minutes for e17e4a7 (3-bit first cut) is the last one recorded.
+
+The run of b744401 adds model3 and yield3 at five corners and the stage
+fault's rerun of model3. By their folders' file times model3 took 100 to
+110 s a corner and yield3 90 to 111 s, 230 s at tt. yield3 printed 114 s of
+CPU at tt and 55 to 60 s at the others, and model3 takes about 60 s alone. Its CPU total still fell by 16.8 minutes against
+the run of dcbf37d. The ten walk runs took 825 to 879 s each where they had
+taken 1043 to 1123 s in the run of e1e1505, so the same decks cost less CPU
+when fewer runs share the machine; the cause was not looked for further.
+The 2-bit configuration ended 1143 s after the run began and the 3-bit one
+after 1412 s.
 
 Before the 3-bit configuration, `.ci/run` took 21.4 minutes on all eight
 cores (6b6691b), and 21.6 minutes held to six cores and 50.5 minutes held to
@@ -285,7 +297,7 @@ Other commands:
 
 | command | what it does |
 |---|---|
-| `make yield` | 200 Verilog-A model dice at tt (or `CORNER=`), each trimmed by the product solver; prints the yield, the worst die and the draws, and writes `build/yield/CORNER/trimmed_rms_error.png` |
+| `make yield` | 200 Verilog-A model dice at tt (or `CORNER=`, seed `YIELD_SEED=`), each trimmed by the product solver; prints the yield, the worst die and the draws, and writes `build/yield/CORNER/trimmed_rms_error.png`. `BITS=3` does the same for the 3-bit macro into `build/yield3/CORNER/`; any other `BITS` is refused |
 | `make compression` | 28 GHz power sweep of state 0 at tt and ss_hot, printing the input 1 dB compression point |
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow` |
 | `make flow3` | the 3-bit control logic through the same flow into `build/flow3` |
@@ -425,9 +437,9 @@ wins, because it keeps the stage's two paths at equal loss.
 
 ### Results at three bits
 
-Every figure below comes from the CI run of commit e1e1505 on a clean clone,
-where every 3-bit figure read as in the run of f42ecd7 to its last printed
-digit (idle3 at reltol 1e-3 reads 0.08312 uA against 0.08322 uA). Every
+Every figure below comes from the CI run of commit b744401 on a clean clone,
+where every 3-bit figure met before read as in the run of e1e1505 to its
+last printed digit. Every
 leaf is drawn and simulated as extracted, with the SPDT and the stage's
 driver new since the first cut, and the logic is its synthesised netlist as
 the kit's cell schematics, so sign-off reports walk3, idle3 and scan3 as
@@ -455,6 +467,9 @@ before trim rose from 7.71 to 8.76 deg and the cascade's S11 from -10.39 to
 | phase error of states 4 and 3 at 28 GHz, logic acting | 22.5 deg | 0.47 deg (tt), 1.59 deg (five corners) | ss_cold | walk3 |
 | settling after a phase-word edge, phase[2] alone and all three bits | 10 ns | 2.19 ns | ss_cold | walk3 |
 | static supply current | 1 uA | 0.083 uA | tt | idle3 |
+| 3-bit model against transistors, phase difference of the eight states at 28 and 39 GHz, codes 0, 4, 7 | 3 deg | 0.31 deg | ss_hot | model3 |
+| dice of 200 within 7 deg RMS over the eight states after trim | at least 95 % | 100 % (worst die 4.45 deg at ss_cold, none out of range) | every corner | yield3, model |
+| code-4 capacitance of the bank on each network's tap against what synthesis absorbed | 5 % | 0.21 % | tt | model3 |
 | wrong trim bits inside the six banks and at scan_out | 0 | 0 | tt | scan3 |
 | failed checks of the 3-bit logic bench (36246 checks) | 0 | 0 | | logic3, RTL in Icarus |
 | outputs unknown after reset (9403 checks) | 0 | 0 | | logic3, RTL in Icarus |
@@ -465,11 +480,30 @@ before trim rose from 7.71 to 8.76 deg and the cascade's S11 from -10.39 to
 The stage alone loses at most 6.76 dB (ss_hot, budget 7.3 dB), its two paths
 differ by at most 0.42 dB in loss and 2.42 deg from 180 deg (ss_cold), and
 trim3 chose the stage codes 5 and 4 at tt. The routed 3-bit logic holds 96
-cells in a core of 4834 um2. Both planted faults of the 3-bit configuration
-and the SPDT's layout fault were caught in the same run. From 16 to about
-18 GHz, below the stage's aligned band, the fast corners take the trimmed
-error past the 16 to 48 GHz stretch row, and from 20 to 48 GHz it stays
-under 8 deg (`doc/design_notes.rst`).
+cells in a core of 4834 um2. The three planted faults of the 3-bit
+configuration and the SPDT's layout fault were caught in the same run. From
+16 to about 18 GHz, below the stage's aligned band, the fast corners take the
+trimmed error past the 16 to 48 GHz stretch row, and from 20.25 to 48 GHz the
+worst state is 7.47 deg off (`doc/design_notes.rst`).
+
+The model3 bench took 100 to 110 s a corner in that run and yield3 90 to
+111 s, 230 s at tt, where the global MOS spread takes eight statistical
+block runs (115 s of CPU at tt alone, about 58 s at the others). The model
+follows the transistors within 0.54 deg from 10 to 60 GHz at code 4 at tt.
+The SPDT's block run at tt gives 13.7 Ohm on, 20.1 fF off and 51.8 Ohm for
+the shunt device. In the yield3 dice files of that run bank 2 (the fine bank
+on apn_0) ends at a code limit most often: at code 7 in 137 of 200 dice at
+ff_cold, 129 at ff_hot and 49 at tt, and at code 0 in 86 at ss_cold and 67
+at ss_hot (at two bits 53 at ff_cold and 34 at ss_hot). This is the short
+reach of the `trim_reach` row, and every one of these dice still trims
+within 7 deg.
+
+The logic benches share the reference register (`benches/logic/scan_tester.svh`,
+with the code count as its parameter), and `flow/config3.mk` includes
+`flow/config.mk` and sets only the design name, sources, constraints and
+area. logic3 and flow3 reran with every figure as before: 36246 checks and
+9403 reset checks without a failure or unknown, setup slack 1.462 ns, hold
+slack 0.114 ns and 96 cells in 4834 um2, as are the 2-bit logic and flow.
 
 The specification's 12 dB loss row is missed by the cascade of two passive
 stages, and stands in `signoff/pending` after three recorded attempts
@@ -493,9 +527,9 @@ order is read.
 The stage's crossings are in `doc/crossings.rst`. Two of them miss the
 stage's own rows and stand in `signoff/pending`.
 
-Not built yet, and listed in `signoff/pending`: the 3-bit Verilog-A model
-and yield (rows `model_agreement` and `trimmed_yield`), and a 3-bit section
-of the datasheet.
+`doc/datasheet.rst` holds the 3-bit macro's pins, state table, every row
+with its worst, typical and best, the curves of the eight states from 10 to
+60 GHz, the trim procedure at three bits and the area.
 
 ## Generated files
 
@@ -535,10 +569,17 @@ the reset test of `benches/logic/` in Icarus, and `flow` runs
 violations. The last two simulate no corner.
 
 `signoff/cistap3.toml` holds the 3-bit rows (section 3-bit mode), and CI runs
-it beside the 2-bit configuration.
+it beside the 2-bit configuration. Its `model3` bench adds the extracted SPDT
+to the block runs and compares the eight states on the model and on the
+transistors at 28 and 39 GHz for codes 0, 4 and 7. It also keeps both sets of
+code-4 S-parameters from 10 to 60 GHz, from which the datasheet's 3-bit curves
+are drawn. `yield3` trims 200 model dice of the 3-bit macro at each corner
+with the 3-bit solver. The model's switch arms share one set of equations
+(`models/switch_arm.vams`) in `sp4t.va` and `spdt.va`, and the bank on each
+network's tap is judged against what that network's synthesis absorbed.
 
-Seven planted faults check that the checks bite, four in the 2-bit
-configuration, two in the 3-bit one and one in the SPDT's. Each is a patch under `tests/faults/`
+Eight planted faults check that the checks bite, four in the 2-bit
+configuration, three in the 3-bit one and one in the SPDT's. Each is a patch under `tests/faults/`
 that sign-off applies to a copy of the project:
 
 | fault | patch | must fail |
@@ -549,6 +590,7 @@ that sign-off applies to a copy of the project:
 | the decoder indexes sel with the inverted phase word | `decoder_index_inverted.patch` | row `logic_failures` |
 | the stage's output SPDT takes the on and off drives of path 0 the wrong way round | `stage_spdt_drives_swapped.patch` | row `stage_return_loss` of `cistap3` |
 | the 3-bit decode swaps the stage's two states (sel180[0] and sel180[1]) | `stage_states_swapped.patch` | row `logic_failures` of `cistap3` |
+| the stage's two bank sizes placed on each other's network, without new synthesis | `stage_bank_sizes_swapped.patch` | row `bank_code4_error` of `cistap3` (the model3 bench's bank parameters) |
 | a Metal1 strap joins the two series gate resistors of the SPDT's mirrored arms | `spdt_series_gates_joined.patch` | LVS of `spdt` |
 
 The crossings of the specification's ranges beyond the five corners are run
@@ -557,7 +599,7 @@ run's command and figures.
 
 ## Documents
 
-- `doc/datasheet.rst`: pins, operating conditions, characteristics, curves, the trim procedure step by step, compression and area.
+- `doc/datasheet.rst`: pins, operating conditions, characteristics, curves, the trim procedure step by step, compression and area, for the 2-bit and the 3-bit macro.
 - `doc/design_review.rst`: findings of the review of the plan and what covers each.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: runs at the crossings of process, passives, supply and temperature, and of the coil tolerances.
