@@ -119,15 +119,23 @@ attempts on the SP4T's match did not mend them, so those cases stand in
 
 ### Release
 
-`signoff run signoff/cistap.toml --release` was tried on a clean clone of
-6b6691b after its CI run. It ended SIGNOFF FAIL: every row held except
-`trim_reach` (4.47 deg against 10 deg at ff_hot), whose three recorded
-attempts were not yet named in its `out_of_reach` key, so the release bar
-counted it as open. The row now names them, and the same command on a clean
-clone of 92dcf16 ended SIGNOFF OPEN (exit 0): every row held except
-`trim_reach`, which stands as unmet with its best figure (4.47 deg at ff_hot)
-and its three attempts, and the three faults of the main configuration were
-caught. No row other than `trim_reach` is left open by the release bar.
+`signoff run signoff/cistap.toml --release` and `signoff run
+signoff/cistap3.toml --release` were run side by side on a clean clone of
+b744401, the commit of the CI run above. Both ended SIGNOFF OPEN (exit 0),
+and neither left a row open but those that three recorded attempts show out
+of reach:
+
+| configuration | what it printed | why |
+|---|---|---|
+| `cistap` | 24 of 25 spec items passed; `trim_reach` unmet at 4.47 deg (ff_hot) against 10 deg, recorded as out of reach; all three faults caught | the row names its three attempts in `out_of_reach` (`signoff/attempts/trim_reach_*.txt`), so the release bar lets it stand, printed as unmet with its best figure |
+| `cistap3` | 24 of 25 spec items passed; `insertion_loss` unmet at 17.14 dB (ss_hot) against 12 dB, recorded as out of reach; stretch rows `insertion_loss_28ghz`, its budget row and `trimmed_band_16_48` printed as missed; all three faults caught | the loss row names its three attempts (`signoff/attempts/insertion_loss3_*.txt`); stretch rows gate nothing |
+
+Every other row of both configurations, `model_agreement` and
+`trimmed_yield` at three bits included, was met at every corner, with the
+figures of the CI run. The clone had no `../shared` beside it, so its lock
+check printed N/A; `signoff lock` in the working tree found the three locked
+files equal to the lock. Earlier, the same command on 6b6691b had ended
+SIGNOFF FAIL because `trim_reach` did not yet name its attempts.
 
 ### Run time
 
