@@ -238,8 +238,9 @@ and the test or run that covers it. R19 to R26 come from a reading of the
        on its eight cores: the word order is read by the short scan and
        scan3 benches, and the 2-bit walk takes walk3's step and dwells,
        compared once at tt.
-     - README, section Run time (CI run of e1e1505, 25.5 minutes on eight
-       cores; the two-core time is not yet taken with the drawn cells)
+     - README, section Run time (CI run of b744401, 23.6 minutes on eight
+       cores with the 3-bit model and yield; 78.4 minutes held to two cores
+       on the same code)
    * - R23
      - A bit-count parameter on ``cistap_ctrl`` would add ports to the 2-bit
        netlist, so its hand-written instance and the 2-bit walk and idle

@@ -169,6 +169,7 @@ machine:
 | e1e1505 | walk at 1.8 ps and 8 ns dwells; trim tables' codes side by side; tests beside sign-off | 25.5 min | 187.8 min |
 | dcbf37d | shared inputs of the RF-off benches, pulse-train clocks in idle and idle3, bench comments | 24.0 min | 178.7 min |
 | b744401 | model3 and yield3 at five corners, the stage's bank fault, the trim solver summed by state | 23.6 min | 161.9 min |
+| e269780 | as b744401 (datasheet only), held to two cores | 78.4 min | 152.0 min |
 
 By the single runs at tt quoted in the decks, b28352f should have taken
 about 6 CPU minutes off the run of f42ecd7 (scan, scan3 and the fault's
@@ -183,9 +184,15 @@ sparams3 runs 13 %, the trim and trim3 runs 12 %, idle, idle3, scan and
 scan3 9 % and the two gate-driver configurations' benches 6 %. The 2-bit
 configuration ended after 1359 s of sign-off and the 3-bit one after 1502 s,
 which ends the run. The build, the trim tables included, takes 25 s before
-sign-off starts, and the tests run beside sign-off (112 s there). No
-two-core run was made with the drawn SPDT and drivers; the two-core time of
-73.6 minutes for e17e4a7 (3-bit first cut) is the last one recorded.
+sign-off starts, and the tests run beside sign-off (112 s there).
+
+Held to two cores (`taskset -c 0,1`), `.ci/run` on a clean clone of e269780
+(the code of b744401 with the datasheet's 3-bit section) with an empty HOME
+was green in 78.4 minutes with 152.0 CPU minutes, every verdict as on eight
+cores. The 2-bit configuration ended about 65 minutes after the run began.
+The machine's other six cores were idle during the run. The last two-core
+time before it, 73.6 minutes, was taken for e17e4a7 (the 3-bit first cut,
+without the drawn SPDT and drivers).
 
 The run of b744401 adds model3 and yield3 at five corners and the stage
 fault's rerun of model3. By their folders' file times model3 took 100 to
