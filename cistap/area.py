@@ -10,6 +10,8 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
+from . import model_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 MU0 = 4e-7 * math.pi
 
@@ -61,41 +63,19 @@ def coil_outer_um(henry):
     return brentq(lambda outer: wheeler_inductance(outer, turns) - henry, smallest, 2000.0)
 
 
-def value(text):
-    scale = {"p": 1e-12, "f": 1e-15, "u": 1e-6, "n": 1e-9}
-    match = re.fullmatch(r"([-+0-9.eE]+)([pfun]?)", text)
-    if not match:
-        raise ValueError(f"cannot read the value {text}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def passives(paths):
     """Coil inductances and MIM sizes in the networks and the switch matches, per macro.
 
-    A value in braces names a parameter of the file's .subckt line, whose
-    default is taken.
+    Each file holds the subcircuit of its own name, whose parameter defaults
+    stand in for values given in braces.
     """
     coils, capacitors = [], []
     for path, copies in paths:
-        text = Path(path).read_text()
-        defaults = {}
-        for header in re.findall(r"(?im)^\.subckt\s+(.*)$", text):
-            defaults.update(word.split("=", 1) for word in header.split() if "=" in word)
-        for line in text.splitlines():
-            words = line.split("$")[0].split()
-            if not words or not words[0].upper().startswith("X"):
-                continue
-            fields = dict(word.split("=", 1) for word in words if "=" in word)
-            for key, given in fields.items():
-                name = re.fullmatch(r"\{(\w+)\}", given)
-                if name:
-                    if name[1] not in defaults:
-                        raise ValueError(f"{path}: {words[0]} takes {given}, which the subcircuit does not default")
-                    fields[key] = defaults[name[1]]
-            if words[-1 - len(fields)] in ("coil", "coil_pair"):
-                coils += [value(fields["l"])] * copies
-            elif words[-1 - len(fields)] == "cap_cmim":
-                capacitors += [(value(fields["w"]) * 1e6, value(fields["l"]) * 1e6)] * copies
+        for instance in model_netlist.read_subckt(path, Path(path).stem).bound():
+            if instance.cell in ("coil", "coil_pair"):
+                coils += [instance.number("l")] * copies
+            elif instance.cell == "cap_cmim":
+                capacitors += [(instance.number("w") * 1e6, instance.number("l") * 1e6)] * copies
     return coils, capacitors
 
 

@@ -244,10 +244,10 @@ def pick(frequency, s21, wanted):
 DICE_FILE = "dice.csv"
 FOLDERS = {2: "build/yield", 3: "build/yield3"}
 
-# The 3-bit dice run five to a deck, because ngspice's matrix reorder grows
-# faster than the deck. 100 dice took 40 s of ngspice CPU at 50 a deck and
-# 17 s at 5.
-DICE_PER_RUN = {2: 50, 3: 5}
+# Each deck holds 40 state copies, five dice at three bits and ten at two,
+# because ngspice's matrix reorder grows faster than the deck. 100 3-bit
+# dice took 40 s of ngspice CPU at 50 a deck and 17 s at 5.
+COPIES_PER_RUN = 40
 
 
 def run(corner, seed, count, folder, table, bits=2):
@@ -258,7 +258,8 @@ def run(corner, seed, count, folder, table, bits=2):
     stats = yield_dice.read_kit_statistics()
     path = model.read_path(bits)
     cells = list(path.switch_cells())
-    states = rfdeck.PATHS[bits].states
+    states = path.states
+    per_run = COPIES_PER_RUN // states
 
     print(f"block runs of the model at {corner}")
     parameters = model.block_runs(folder / "blocks", inputs, bits)
@@ -277,13 +278,13 @@ def run(corner, seed, count, folder, table, bits=2):
 
     print(f"reset-code S21 of the {states} states of every die at 28 and 39 GHz ({cpu_seconds():.0f} s CPU so far)")
     reset = model.dice_sparams(parameters, dice, [trim.RESET_CODE] * len(path.banks), list(design.F_TRIM),
-                               folder / "reset", reflections=False, dice_per_run=DICE_PER_RUN[bits], bits=bits)
+                               folder / "reset", reflections=False, dice_per_run=per_run, bits=bits)
     print(f"trimming every die with the {bits}-bit product solver ({cpu_seconds():.0f} s CPU so far)")
     codes, residuals, flags = trim_dice(pick(reset["frequency"], reset["S21"], design.F_TRIM), table, bits)
 
     print(f"sweeping every die at its own codes over both trim bands ({cpu_seconds():.0f} s CPU so far)")
     swept = model.dice_sparams(parameters, dice, codes, sweep_frequencies(), folder / "trimmed", reflections=False,
-                               dice_per_run=DICE_PER_RUN[bits], bits=bits)
+                               dice_per_run=per_run, bits=bits)
     errors = trimmed_errors(swept["frequency"], swept["S21"], bits)
     counted = tally(errors, flags)
     write_dice(folder / DICE_FILE, codes, errors, flags)

@@ -396,4 +396,7 @@ Sign-off past 30 minutes on eight cores
   state 0's only and spreads it over the rest, 0.054 s a die with the same
   codes and residuals on 61 test dice at each bit count, and the 3-bit dice
   run five to a deck. yield3 then took 128 s at tt, with the same dice file
-  to the byte, and the 2-bit yield's dice file did not change.
+  to the byte, and the 2-bit yield's dice file did not change. Every deck
+  now holds 40 state copies at either bit count, so the 2-bit dice run ten
+  to a deck. The 2-bit yield's two dice passes at tt then took 11 s of CPU
+  where they had taken 14 s beside another run, with the same dice file.

@@ -189,7 +189,7 @@ sign-off starts, and the tests run beside sign-off (112 s there).
 Held to two cores (`taskset -c 0,1`), `.ci/run` on a clean clone of e269780
 (the code of b744401 with the datasheet's 3-bit section) with an empty HOME
 was green in 78.4 minutes with 152.0 CPU minutes, every verdict as on eight
-cores. The 2-bit configuration ended about 65 minutes after the run began.
+cores. The 2-bit configuration ended about 64 minutes after the run began.
 The machine's other six cores were idle during the run. The last two-core
 time before it, 73.6 minutes, was taken for e17e4a7 (the 3-bit first cut,
 without the drawn SPDT and drivers).
@@ -201,8 +201,8 @@ CPU at tt and 55 to 60 s at the others, and model3 takes about 60 s alone. Its C
 the run of dcbf37d. The ten walk runs took 825 to 879 s each where they had
 taken 1043 to 1123 s in the run of e1e1505, so the same decks cost less CPU
 when fewer runs share the machine; the cause was not looked for further.
-The 2-bit configuration ended 1143 s after the run began and the 3-bit one
-after 1412 s.
+The 2-bit configuration ended about 1140 s after the clone was made and the
+3-bit one about 1410 s after it.
 
 Before the 3-bit configuration, `.ci/run` took 21.4 minutes on all eight
 cores (6b6691b), and 21.6 minutes held to six cores and 50.5 minutes held to
@@ -503,8 +503,10 @@ worst state is 7.47 deg off (`doc/design_notes.rst`).
 
 The model3 bench took 100 to 110 s a corner in that run and yield3 90 to
 111 s, 230 s at tt, where the global MOS spread takes eight statistical
-block runs (115 s of CPU at tt alone, about 58 s at the others). The model
-follows the transistors within 0.54 deg from 10 to 60 GHz at code 4 at tt.
+block runs (115 s of CPU at tt alone, about 58 s at the others). In the
+model3 files of that run at tt and code 4, the states' relative phase on the
+model stays within 0.65 deg of the transistors from 10 to 60 GHz, and
+|S21| within 0.35 dB up to 50 GHz and 0.73 dB at 60 GHz.
 The SPDT's block run at tt gives 13.7 Ohm on, 20.1 fF off and 51.8 Ohm for
 the shunt device. In the yield3 dice files of that run bank 2 (the fine bank
 on apn_0) ends at a code limit most often: at code 7 in 137 of 200 dice at
