@@ -170,6 +170,7 @@ machine:
 | dcbf37d | shared inputs of the RF-off benches, pulse-train clocks in idle and idle3, bench comments | 24.0 min | 178.7 min |
 | b744401 | model3 and yield3 at five corners, the stage's bank fault, the trim solver summed by state | 23.6 min | 161.9 min |
 | e269780 | as b744401 (datasheet only), held to two cores | 78.4 min | 152.0 min |
+| c30d42a | yield decks of 40 state copies at both bit counts, area through the netlist reader; every row as in the runs of b744401 and e269780 | 21.9 min | 150.4 min |
 
 By the single runs at tt quoted in the decks, b28352f should have taken
 about 6 CPU minutes off the run of f42ecd7 (scan, scan3 and the fault's
