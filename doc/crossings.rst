@@ -173,7 +173,7 @@ ff_slowpass_cold, and 645 nA and 395 nA at ff_hot_low, where the fast
 transistors leak at 85 C. The static-current row is stated at tt and 27 C
 only, so the last figure is no miss, but four banks at code 0 draw about
 2 uA there. Trim reach stayed between 4.2 and 5.2 deg, as at the corners, and
-the largest trim step at 2.4 deg.
+the largest trim step, with the bank bits on ideal sources, at 2.4 deg.
 
 What the crossings found
 ------------------------

@@ -25,10 +25,10 @@ and the test or run that covers it. R19 to R26 come from a reading of the
      - Each bank sits on the shunt capacitor with in-band leverage (Cb2 for
        +90 and +45, Cb1 for 0 and -45), sized for at least 10 deg of reach
        at 28 and 39 GHz and a step of at most 3 deg.
-     - trim bench figures ``reach_deg`` and ``step_deg`` (rows ``trim_reach``
-       and ``trim_step``, both unmet after three recorded attempts and listed
-       in ``signoff/pending``); solver test with 15 deg on the reference state
-       (``tests/test_trim.py``)
+     - trim bench figures ``reach_deg`` and ``step_deg`` (rows ``trim_reach``,
+       unmet after three recorded attempts and listed in ``signoff/pending``,
+       and ``trim_step``, met); solver test with 15 deg on the reference
+       state (``tests/test_trim.py``)
    * - R2
      - Capacitor-only nodes make the operating point singular, and the
        transient fallback leaves the trim register metastable.
@@ -277,3 +277,10 @@ and the test or run that covers it. R19 to R26 come from a reading of the
        stage's selects in their documented order.
      - row ``logic_failures`` of ``signoff/cistap3.toml`` and the fault
        ``tests/faults/stage_states_swapped.patch``
+   * - R27
+     - The trim tables and the trim-step row hold the bank bits on ideal
+       sources; driven by the logic, each code moves the phase further.
+     - minor
+     - The documents say so; step 6 of the trim procedure measures the part
+       again.
+     - README and datasheet, sections Trim

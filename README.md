@@ -86,7 +86,7 @@ configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
 | S11 and S22 of the whole path, codes 0, 4, 7 (budget) | -10 dB | -10.80 dB, -10.83 dB | ss_hot |
 | RMS phase error after trim, 8 mismatch samples | 7 deg | 1.49 deg | tt |
 | wrong trim bits inside the banks and at scan_out (scan bench) | 0 | 0 | tt |
-| largest trim step | 3 deg | 2.29 deg | ss_cold |
+| largest trim step, bank bits on ideal sources | 3 deg | 2.29 deg | ss_cold |
 | trim reach, states 1 to 3 against state 0 | 10 deg | 4.47 deg (unmet) | ff_hot |
 | code-4 capacitance of each bank's block run against what synthesis absorbed | 5 % | 0.21 % | tt |
 | SP4T return loss, port and on throw, standalone (`sp4t`) | -14 dB | -14.46 dB | ss_hot |
@@ -322,7 +322,8 @@ Other commands:
 
 `make yield` runs `make pex` first, so its dice stand on the extracted SP4T
 and banks as the sign-off bench's do, and at tt with the default seed it
-prints the sign-off bench's figures (100 %, worst die 3.75 deg).
+prints the sign-off bench's figures (100 %, worst die 2.22 deg in a run of
+10728f7).
 `make compression` gave +9.25 dBm at tt and +7.57 dBm at ss_hot on a clean
 clone of 6b6691b.
 
@@ -348,9 +349,13 @@ Shift the scan word in with `scan_en` high, first bit first: the first bit
 lands in trim3[2] and the twelfth in trim0[0]. The command also prints the
 word's length. `make trim-table` remakes the sensitivity table
 `cistap/trim_table.csv` at the typical corner on the drawn SP4T, banks and
-gate drivers as extracted. An earlier table came
-from the schematic leaves, where the full-size bank steps about 30 % further
-at code 0 than as drawn, so the solver under-corrected the part.
+gate drivers as extracted. The table holds each bank's bit nets on ideal
+sources. In the macro the logic drives them, and each code moves the phase
+somewhat further than the table says, so the solver over-corrects a little
+and the check of step 6 in the datasheet's procedure stands. An earlier
+table came from the schematic leaves, where the full-size bank steps about
+30 % further at code 0 than as drawn, so the solver under-corrected the
+part.
 
 A die of the 3-bit macro has eight state files, and `make trim` refuses it
 without `BITS=3`, naming the files beyond die_s3.s2p, because a 12-bit word
