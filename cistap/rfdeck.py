@@ -123,6 +123,9 @@ def rf_deck(title, codes_by_bank, sweeps, prefix, path=TWO_BIT, extracted=False)
     if len(codes_by_bank) != len(path.banks):
         raise ValueError(f"{path.subcircuit} has {len(path.banks)} banks, {len(codes_by_bank)} codes given")
     codes = " ".join(f"code{bank}={code}" for bank, code in zip(path.banks, codes_by_bank))
+    # Each trim bit sits on an ideal source at the logic's level. In the macro
+    # the logic's cells drive these nets and do not hold the off units' gates
+    # at AC ground, so there each code moves the phase further than here.
     bits = []
     for bank in path.banks:
         for bit in range(3):

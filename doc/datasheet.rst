@@ -833,13 +833,10 @@ Trim at three bits
 
 Every state takes one bank of the 2-bit path and one of the stage, so the
 solver predicts each state from both banks. It uses the committed tables
-``cistap/trim_table.csv`` and ``cistap/trim_table_stage.csv``. The tables
-are simulated with each bank's bit nets on ideal sources. In the macro,
-where the logic drives them, each code moves the phase somewhat further, so
-the solver over-corrects a little. The solver searches all 8^6 code sets.
-Among sets within 0.1 deg of the best residual, the one whose stage codes
-lie nearest 4 is chosen, because it keeps the stage's two paths at equal
-loss.
+``cistap/trim_table.csv`` and ``cistap/trim_table_stage.csv``, both
+simulated as section Trim says, and searches all 8^6 code sets. Among sets
+within 0.1 deg of the best residual, the one whose stage codes lie nearest 4
+is chosen, because it keeps the stage's two paths at equal loss.
 
 1. Power the die, then pull rst_n low and release it. Every code is now 4.
 2. Measure the eight states (phase words 0 to 7) at 28 and 39 GHz and write
