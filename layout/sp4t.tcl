@@ -39,12 +39,16 @@ place sp4t_rhigh_bleed 0 17.0 90
 rect -16.0 16.8 -15.55 [expr {$ring + 0.4}] m1
 
 # carry the port on TopMetal2 from C1's top plate to the bleed resistor's east end
+# The 2 um pad stops 0.3 um short of the ring's Metal1, past the 0.22 um that
+# rule M1.e asks beside a line wider than 0.3 um.
+set pad_top [expr {$ring - 0.4 - 0.3}]
+set pad_bottom [expr {$pad_top - 2.0}]
 rect [expr {$cap_x - 2.0}] [expr {$cap_y - 2.0}] [expr {$cap_x + 2.0}] [expr {$cap_y + 2.0}] via6
-rect 15.5 16.0 17.5 18.0 m1 m2 via1 via2 via3 via4 via5
-rect 15.18 15.68 17.82 18.32 m6
-rect 15.5 16.0 17.5 18.0 via6
-rect $cap_x $cap_y [expr {$cap_x + 2.0}] 18.0 m7
-rect $cap_x 16.0 17.5 18.0 m7
+rect 15.5 $pad_bottom 17.5 $pad_top m1 m2 via1 via2 via3 via4 via5
+rect 15.18 [expr {$pad_bottom - 0.32}] 17.82 [expr {$pad_top + 0.32}] m6
+rect 15.5 $pad_bottom 17.5 $pad_top via6
+rect $cap_x $cap_y [expr {$cap_x + 2.0}] $pad_top m7
+rect $cap_x $pad_bottom 17.5 $pad_top m7
 
 # label every port in the top cell
 pin hub 0 0 m7

@@ -54,13 +54,17 @@ place spdt_rhigh_bleed $bleed_x 0
 rect [expr {-$ring - 0.4}] [expr {-$bleed_end - 0.5}] [expr {$bleed_x + 0.2}] [expr {-$bleed_end - 0.05}] m1
 
 # carry the port on TopMetal2 from C1's top plate to the bleed resistor's north end
+# The 2 um pad stops 0.3 um short of the ring's Metal1, past the 0.22 um that
+# rule M1.e asks beside a line wider than 0.3 um.
 rect [expr {$cap_x - 2.0}] -2.0 [expr {$cap_x + 2.0}] 2.0 via6
 set top [expr {$bleed_end + 2.0}]
-rect [expr {$bleed_x - 1.0}] $bleed_end [expr {$bleed_x + 1.0}] $top m1 m2 via1 via2 via3 via4 via5
-rect [expr {$bleed_x - 1.32}] [expr {$bleed_end - 0.32}] [expr {$bleed_x + 1.32}] [expr {$top + 0.32}] m6
-rect [expr {$bleed_x - 1.0}] $bleed_end [expr {$bleed_x + 1.0}] $top via6
+set pad_west [expr {-$ring + 0.4 + 0.3}]
+set pad_east [expr {$pad_west + 2.0}]
+rect $pad_west $bleed_end $pad_east $top m1 m2 via1 via2 via3 via4 via5
+rect [expr {$pad_west - 0.32}] [expr {$bleed_end - 0.32}] [expr {$pad_east + 0.32}] [expr {$top + 0.32}] m6
+rect $pad_west $bleed_end $pad_east $top via6
 rect [expr {$cap_x - 1.0}] 0 [expr {$cap_x + 1.0}] $top m7
-rect [expr {$bleed_x - 1.0}] $bleed_end [expr {$cap_x + 1.0}] $top m7
+rect $pad_west $bleed_end [expr {$cap_x + 1.0}] $top m7
 
 # label every port in the top cell
 pin hub 0 0 m7

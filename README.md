@@ -265,7 +265,7 @@ no inductor model.
 
 The match coils L0, L1 and LT outside the SP4T are tuned on the extracted
 cell, whose hub holds about 90 fF with every path off. The drawn SP4T is
-1444 um2 with 100.6 fF of wiring (from `signoff run signoff/sp4t.toml`).
+1444 um2 with 100.5 fF of wiring (from `signoff run signoff/sp4t.toml`).
 
 ![SP4T](doc/layout_sp4t.png)
 
@@ -615,6 +615,16 @@ that sign-off applies to a copy of the project:
 | the 3-bit decode swaps the stage's two states (sel180[0] and sel180[1]) | `stage_states_swapped.patch` | row `logic_failures` of `cistap3` |
 | the stage's two bank sizes placed on each other's network, without new synthesis | `stage_bank_sizes_swapped.patch` | row `bank_code4_error` of `cistap3` (the model3 bench's bank parameters) |
 | a Metal1 strap joins the two series gate resistors of the SPDT's mirrored arms | `spdt_series_gates_joined.patch` | LVS of `spdt` |
+
+The kit's KLayout deck, which signoff's drc runs, measures rules M1.e and Mn.e
+(the wider space beside a wide line) from each metal to the wide part of that
+metal, and reports no pair in which both lines are wide. For that case
+`tests/test_wide_metal_space.py`, in `make test`, measures the space between
+wide lines on Metal1 to Metal5 of every drawn cell. It also applies two
+patches of its own to a copy, `sp4t_bleed_pad_at_ring.patch` and
+`spdt_bleed_pad_at_ring.patch`, which draw the port pad at the bleed
+resistor's end 0.2 um from the substrate ring's Metal1 against the 0.22 um of
+rule M1.e, and must find each pad. Signoff's drc does not report those pads.
 
 The crossings of the specification's ranges beyond the five corners are run
 outside CI with `benches/crossings.py`, and `doc/crossings.rst` keeps each
