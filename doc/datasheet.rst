@@ -111,7 +111,7 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure below comes from the CI run of commit b744401 on a clean clone
+Every figure below comes from the CI run of commit 712c8b8 on a clean clone
 (``signoff run signoff/cistap.toml``), in which the trim solver's table was
 simulated on the extracted cells. Corner figures are the worst, typical
 (tt) and best over the five sign-off corners: tt (1.2 V, 27 C), ss_hot and
@@ -136,7 +136,7 @@ lines as lumped models. The source column says which.
      - 22.5
      - 5.08
      - 3.01
-     - 2.91
+     - 2.90
      - deg
      - extracted core
    * - Phase error before trim, 8 mismatch samples at tt
@@ -169,16 +169,16 @@ lines as lumped models. The source column says which.
      - extracted core
    * - S11, codes 0, 4 and 7
      - -8
-     - -10.80
-     - -12.80
-     - -12.80
+     - -10.81
+     - -12.81
+     - -12.81
      - dB
      - extracted core
    * - S22, codes 0, 4 and 7
      - -8
-     - -10.83
-     - -12.44
-     - -12.44
+     - -10.84
+     - -12.46
+     - -12.46
      - dB
      - extracted core
    * - RMS phase error after trim, 24.25 to 29.5 and 37 to 43.5 GHz
@@ -197,16 +197,16 @@ lines as lumped models. The source column says which.
      - extracted core
    * - Phase error after trim, 16 to 48 GHz (stretch)
      - 22.5
-     - 14.33
+     - 14.32
      - 9.00
-     - 4.45
+     - 4.43
      - deg
      - extracted core
    * - Phase error at 28 GHz, whole circuit with the logic acting
      - 22.5
      - 1.86
      - 0.84
-     - 0.82
+     - 0.83
      - deg
      - extracted core
    * - Settling within 2 deg after a phase-word edge
@@ -234,14 +234,14 @@ lines as lumped models. The source column says which.
      - at least 10
      - 4.47
      - 4.77
-     - 4.95
+     - 4.96
      - deg
      - extracted core
    * - SP4T return loss alone, port and on throw
      - -14
-     - -14.46
-     - -15.62
-     - -15.62
+     - -14.47
+     - -15.60
+     - -15.60
      - dB
      - extracted SP4T
    * - Model against transistors, phase difference at 28 and 39 GHz
@@ -260,7 +260,7 @@ lines as lumped models. The source column says which.
      - model
    * - Worst die of 200 after trim
      - 
-     - 3.03
+     - 3.02
      - 2.22
      - 2.22
      - deg
@@ -624,7 +624,7 @@ Each register's bits go in from bit 2 to bit 0. The last twelve bits of a
 Characteristics at three bits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure below comes from the CI run of commit b744401 on a clean clone
+Every figure below comes from the CI run of commit 712c8b8 on a clean clone
 (``signoff run signoff/cistap3.toml``), with the same five corners as the
 2-bit table. Every leaf of the 3-bit macro, the SPDT and the stage's gate
 driver included, is simulated as extracted from its layout, and the logic
@@ -645,9 +645,9 @@ reverse.
      - Source
    * - Phase error before trim, 24.25 to 43.5 GHz, code 4 and mixed codes
      - 22.5
-     - 8.76
-     - 6.29
-     - 6.14
+     - 8.74
+     - 6.28
+     - 6.15
      - deg
      - extracted core
    * - Phase error before trim, 8 mismatch samples at tt
@@ -674,7 +674,7 @@ reverse.
    * - Insertion loss at 28 GHz (stretch, unmet)
      - 9
      - 15.25
-     - 12.73
+     - 12.72
      - 11.29
      - dB
      - extracted core
@@ -687,29 +687,29 @@ reverse.
      - extracted core
    * - S11, codes 0, 4, 7 and mixed
      - -8
-     - -10.04
-     - -11.67
-     - -11.67
+     - -10.05
+     - -11.68
+     - -11.68
      - dB
      - extracted core
    * - S22, codes 0, 4, 7 and mixed
      - -8
-     - -12.37
-     - -14.07
-     - -14.07
+     - -12.31
+     - -14.10
+     - -14.10
      - dB
      - extracted core
    * - S11 and S22 of the stage alone, both paths
      - -13.3
-     - -14.18
-     - -14.89
-     - -14.89
+     - -14.12
+     - -14.91
+     - -14.91
      - dB
      - extracted stage
    * - RMS phase error after trim over the eight states, 24.25 to 29.5 and 37 to 43.5 GHz
      - 7
-     - 3.44
-     - 2.65
+     - 3.43
+     - 2.64
      - 2.46
      - deg
      - extracted core
@@ -717,14 +717,14 @@ reverse.
      - 7
      - 2.80
      - 
-     - 2.47
+     - 2.46
      - deg
      - extracted core
    * - Phase error after trim, 16 to 48 GHz (stretch, unmet)
      - 22.5
-     - 38.10
-     - 27.61
-     - 17.98
+     - 38.08
+     - 27.59
+     - 17.97
      - deg
      - extracted core
    * - Phase error at 28 GHz, whole circuit with the logic acting
@@ -765,8 +765,8 @@ reverse.
    * - Worst die of 200 after trim
      - 
      - 4.45
-     - 3.76
-     - 3.04
+     - 3.75
+     - 3.05
      - deg
      - model
 
@@ -776,7 +776,7 @@ stages holds its own 18 dB budget but not 12 dB. The row stands as unmet
 after three recorded attempts. Below the stage's aligned band, which begins
 near 21.5 GHz, the fast corners take the trimmed error past the 16 to 48 GHz
 stretch row (state 7 at 16 GHz). From 20.25 to 48 GHz the worst state is
-7.47 deg off. Every other row of the specification is met at three bits.
+7.45 deg off. Every other row of the specification is met at three bits.
 
 The 3-bit logic is judged in its own runs of the same CI run.
 

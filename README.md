@@ -37,10 +37,16 @@ as extracted from their layout.
 
 ## Results
 
-Every figure below comes from the CI run of commit b744401 on a clean clone
+Every figure below comes from the CI run of commit 712c8b8 on a clean clone
 with an empty HOME (`.ci/run`, green; `signoff run signoff/cistap.toml`
-ends SIGNOFF OPEN, with trim reach the only open row). Every 2-bit figure
-read there as in the runs of e1e1505 and dcbf37d to its last printed digit. The gate drivers are
+ends SIGNOFF OPEN, with trim reach the only open row). There the SP4T's and
+SPDT's port pads stand 0.3 um from their substrate rings, and each cell
+holds 0.16 fF less wiring than in the CI run of b744401. Against that run
+S11 and S22 moved by 0.01 dB, the SP4T alone by 0.01 dB (its worst corner
+now ff_hot) and the worst yield die by 0.01 deg, and every row of the tables
+below but these and the two cells' wiring read the same to its last printed
+digit. In the run of b744401 every 2-bit figure read as in the runs of
+e1e1505 and dcbf37d to its last printed digit. The gate drivers are
 drawn and simulated as extracted, and the trim table was simulated on them.
 Against the run of 75be05a, where the drivers were their schematic, the
 settling time fell from 1.78 to 1.76 ns and the trimmed error from 1.55 to
@@ -62,14 +68,14 @@ corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) unless the row names its own.
 | same, 8 mismatch samples | 22.5 deg | 3.33 deg | tt | sparams, extracted core |
 | insertion loss, codes 0, 4, 7 | 12 dB | 9.90 dB | ss_hot | sparams, extracted core |
 | RMS gain error, worst over 81 code choices | 1.0 dB | 0.48 dB | ss_hot | sparams, extracted core |
-| S11, codes 0, 4, 7 | -8 dB | -10.80 dB | ss_hot | sparams, extracted core |
-| S22, codes 0, 4, 7 | -8 dB | -10.83 dB | ss_hot | sparams, extracted core |
+| S11, codes 0, 4, 7 | -8 dB | -10.81 dB | ss_hot | sparams, extracted core |
+| S22, codes 0, 4, 7 | -8 dB | -10.84 dB | ss_hot | sparams, extracted core |
 | RMS phase error after trim, both bands | 7 deg | 1.54 deg | ff_hot | trim, extracted core |
 | phase error at 28 GHz, logic acting | 22.5 deg | 0.84 deg (tt), 1.86 deg (all) | ss_hot | walk, extracted core |
 | settling after a phase-word edge | 10 ns | 1.73 ns | ss_cold | walk, extracted core |
 | static supply current | 1 uA | 0.053 uA | tt | idle, extracted core |
 | model against transistors, phase difference at 28 and 39 GHz, codes 0, 4, 7 | 3 deg | 0.24 deg | ss_hot | model |
-| dice of 200 within 7 deg RMS after trim | at least 95 % | 100 % (worst die 3.03 deg at ss_hot, none out of range) | every corner | yield, model |
+| dice of 200 within 7 deg RMS after trim | at least 95 % | 100 % (worst die 3.02 deg at ss_hot, none out of range) | every corner | yield, model |
 | failed checks of the logic bench | 0 | 0 | | logic, RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | | logic, RTL in Icarus |
 | worst setup slack, slow and fast, 5 % derate | 0 ns | 1.47 ns | | flow, routed logic |
@@ -83,13 +89,13 @@ configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
 
 | row | limit | worst | where |
 |---|---|---|---|
-| S11 and S22 of the whole path, codes 0, 4, 7 (budget) | -10 dB | -10.80 dB, -10.83 dB | ss_hot |
+| S11 and S22 of the whole path, codes 0, 4, 7 (budget) | -10 dB | -10.81 dB, -10.84 dB | ss_hot |
 | RMS phase error after trim, 8 mismatch samples | 7 deg | 1.49 deg | tt |
 | wrong trim bits inside the banks and at scan_out (scan bench) | 0 | 0 | tt |
 | largest trim step, bank bits on ideal sources | 3 deg | 2.29 deg | ss_cold |
 | trim reach, states 1 to 3 against state 0 | 10 deg | 4.47 deg (unmet) | ff_hot |
 | code-4 capacitance of each bank's block run against what synthesis absorbed | 5 % | 0.21 % | tt |
-| SP4T return loss, port and on throw, standalone (`sp4t`) | -14 dB | -14.46 dB | ss_hot |
+| SP4T return loss, port and on throw, standalone (`sp4t`) | -14 dB | -14.47 dB | ff_hot |
 | code-step non-linearity (`trim_bank`) | 0.5 LSB | 0.026 LSB | ff_hot |
 | code-step non-linearity (`trim_bank_fine`) | 0.5 LSB | 0.038 LSB | ff_hot |
 | delay from input to on and off, 2-bit load (`gate_driver`) | 0.3 ns | 0.197 ns | ss_hot |
@@ -98,12 +104,12 @@ configurations in the same CI run (each SIGNOFF PASS with DRC and LVS clean):
 
 | cell | area | wiring capacitance |
 |---|---|---|
-| `sp4t` | 1444 um2 | 100.6 fF |
+| `sp4t` | 1444 um2 | 100.5 fF |
 | `trim_bank` | 6675 um2 | 223.2 fF |
 | `trim_bank_fine` | 5412 um2 | 180.7 fF |
 | `gate_driver` | 51 um2 | 4.2 fF |
 | `gate_driver_stage` | 103 um2 | 14.5 fF |
-| `spdt` | 1101 um2 | 66.9 fF |
+| `spdt` | 1101 um2 | 66.7 fF |
 
 The routed logic holds 64 cells in a core of 3375 um2. The whole macro,
 with the coils, lines and network capacitors estimated, comes to about
@@ -121,7 +127,7 @@ attempts on the SP4T's match did not mend them, so those cases stand in
 
 `signoff run signoff/cistap.toml --release` and `signoff run
 signoff/cistap3.toml --release` were run side by side on a clean clone of
-b744401, the commit of the CI run above. Both ended SIGNOFF OPEN (exit 0),
+b744401, and not again on 712c8b8. Both ended SIGNOFF OPEN (exit 0),
 and neither left a row open but those that three recorded attempts show out
 of reach:
 
@@ -132,7 +138,7 @@ of reach:
 
 Every other row of both configurations, `model_agreement` and
 `trimmed_yield` at three bits included, was met at every corner, with the
-figures of the CI run. The clone had no `../shared` beside it, so its lock
+figures of the CI run of b744401. The clone had no `../shared` beside it, so its lock
 check printed N/A; `signoff lock` in the working tree found the three locked
 files equal to the lock. Earlier, the same command on 6b6691b had ended
 SIGNOFF FAIL because `trim_reach` did not yet name its attempts.
@@ -458,33 +464,39 @@ wins, because it keeps the stage's two paths at equal loss.
 
 ### Results at three bits
 
-Every figure below comes from the CI run of commit b744401 on a clean clone,
-where every 3-bit figure met before read as in the run of e1e1505 to its
-last printed digit. Every
+Every figure below comes from the CI run of commit 712c8b8 on a clean clone.
+There the SPDT's port pad stands 0.3 um from its substrate ring, and the
+cell holds 0.16 fF less wiring than in the CI run of b744401. Against that
+run the phase error before trim moved by 0.02 deg, S11 by 0.01 dB, S22 and
+the stage's return loss by 0.06 dB, and the trimmed error by 0.01 deg in
+the bands and 0.02 deg from 16 to 48 GHz, and every other row of the table
+below read the same to its last printed digit. In the run of b744401 every
+3-bit figure met before read as in the run of e1e1505 to its last printed
+digit. Every
 leaf is drawn and simulated as extracted, with the SPDT and the stage's
 driver new since the first cut, and the logic is its synthesised netlist as
 the kit's cell schematics, so sign-off reports walk3, idle3 and scan3 as
 simulated from the schematic. Worst is over the five corners unless the row names its
-own. On the drawn SPDT the loss fell from 17.75 to 17.14 dB, the phase error
-before trim rose from 7.71 to 8.76 deg and the cascade's S11 from -10.39 to
--10.04 dB, all at ss_hot.
+own. In the run of b744401, on the drawn SPDT against its schematic, the loss
+fell from 17.75 to 17.14 dB, the phase error before trim rose from 7.71 to
+8.76 deg and the cascade's S11 from -10.39 to -10.04 dB, all at ss_hot.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| phase error before trim, eight states, codes 4 and mixed | 22.5 deg | 8.76 deg | ss_hot | sparams3 |
+| phase error before trim, eight states, codes 4 and mixed | 22.5 deg | 8.74 deg | ss_hot | sparams3 |
 | same, 8 mismatch samples | 22.5 deg | 6.65 deg | tt | sparams3 |
 | insertion loss, codes 0, 4, 7 and mixed (specification) | 12 dB | 17.14 dB (unmet, three recorded attempts) | ss_hot | sparams3 |
 | insertion loss, same, against the cascade's budget | 18 dB | 17.14 dB | ss_hot | sparams3 |
 | insertion loss at 28 GHz (stretch) | 9 dB | 15.25 dB (unmet) | ss_hot | sparams3 |
 | insertion loss at 28 GHz against the budget (stretch) | 13 dB | 15.25 dB (unmet) | ss_hot | sparams3 |
 | RMS gain error, worst over the code choices | 1.0 dB | 0.60 dB | ss_hot | sparams3 |
-| S11, codes 0, 4, 7 and mixed | -8 dB | -10.04 dB | ss_hot | sparams3 |
-| S22, same | -8 dB | -12.37 dB | ff_hot | sparams3 |
-| S11 and S22 against the -10 dB budget | -10 dB | -10.04 dB, -12.37 dB | ss_hot, ff_hot | sparams3 |
-| stage S11 and S22, both paths, codes 0, 4, 7 | -13.3 dB | -14.18 dB | ff_hot | stage180 |
-| RMS phase error after trim, eight states, both bands | 7 deg | 3.44 deg | ss_hot | trim3 |
+| S11, codes 0, 4, 7 and mixed | -8 dB | -10.05 dB | ss_hot | sparams3 |
+| S22, same | -8 dB | -12.31 dB | ff_hot | sparams3 |
+| S11 and S22 against the -10 dB budget | -10 dB | -10.05 dB, -12.31 dB | ss_hot, ff_hot | sparams3 |
+| stage S11 and S22, both paths, codes 0, 4, 7 | -13.3 dB | -14.12 dB | ff_hot | stage180 |
+| RMS phase error after trim, eight states, both bands | 7 deg | 3.43 deg | ss_hot | trim3 |
 | same, 8 mismatch samples | 7 deg | 2.80 deg | tt | trim3 |
-| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 38.10 deg (unmet) | ff_cold | trim3 |
+| phase error after trim, 16 to 48 GHz (stretch) | 22.5 deg | 38.08 deg (unmet) | ff_cold | trim3 |
 | phase error of states 4 and 3 at 28 GHz, logic acting | 22.5 deg | 0.47 deg (tt), 1.59 deg (five corners) | ss_cold | walk3 |
 | settling after a phase-word edge, phase[2] alone and all three bits | 10 ns | 2.19 ns | ss_cold | walk3 |
 | static supply current | 1 uA | 0.083 uA | tt | idle3 |
@@ -505,9 +517,9 @@ cells in a core of 4834 um2. The three planted faults of the 3-bit
 configuration and the SPDT's layout fault were caught in the same run. From
 16 to about 18 GHz, below the stage's aligned band, the fast corners take the
 trimmed error past the 16 to 48 GHz stretch row, and from 20.25 to 48 GHz the
-worst state is 7.47 deg off (`doc/design_notes.rst`).
+worst state is 7.45 deg off (`doc/design_notes.rst`).
 
-The model3 bench took 100 to 110 s a corner in that run and yield3 90 to
+The model3 bench took 100 to 110 s a corner in the run of b744401 and yield3 90 to
 111 s, 230 s at tt, where the global MOS spread takes eight statistical
 block runs (115 s of CPU at tt alone, about 58 s at the others). In the
 model3 files of that run at tt and code 4, the states' relative phase on the
@@ -532,7 +544,7 @@ The specification's 12 dB loss row is missed by the cascade of two passive
 stages, and stands in `signoff/pending` after three recorded attempts
 (`signoff/attempts/insertion_loss3_*.txt`). The 2-bit path alone loses
 9.90 dB at ss_hot and the stage 6.76 dB there, so 12 dB would leave the stage
-the loss of one SPDT. The drawn SPDT alone reaches -14.60 dB at ff_hot
+the loss of one SPDT. The drawn SPDT alone reaches -14.58 dB at ff_hot
 against its -17 dB budget, after three recorded attempts
 (`signoff/attempts/spdt_match_*.txt`), because its coils are set for the
 stage's -13.3 dB row and the cascade's -10 dB S11 first.
