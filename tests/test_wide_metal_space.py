@@ -15,9 +15,10 @@ from pathlib import Path
 
 import pytest
 
+from cistap import rfdeck
+
 ROOT = Path(__file__).resolve().parents[1]
 LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-DRAWN = ("sp4t", "trim_bank", "trim_bank_fine", "spdt", "gate_driver", "gate_driver_stage")
 COUNT = re.compile(r"(Metal\d) (M1\.e|Mn\.e) pairs (\d+)$")
 PAIR = re.compile(r"(Metal\d) (M1\.e|Mn\.e) at (-?\d+\.\d+) (-?\d+\.\d+) space (\d+\.\d+)$")
 
@@ -59,7 +60,7 @@ def measure():
     return run
 
 
-@pytest.mark.parametrize("cell", DRAWN)
+@pytest.mark.parametrize("cell", rfdeck.DRAWN)
 def test_drawn_cell_keeps_wide_lines_apart(cell, measure, say):
     pairs = measure(ROOT / "build/layout" / f"{cell}.gds")
     say(f"{cell}: {len(pairs)} pairs of wide lines closer than M1.e or Mn.e")

@@ -18,6 +18,7 @@ It prints, in um, one line per layer and then one per pair found:
 
 import json
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -27,7 +28,7 @@ LAYERS = (("Metal1", 8, "M1.e", "M1_e"), ("Metal2", 10, "Mn.e", "Mn_e"), ("Metal
 
 
 def main(gds, table):
-    rules = json.loads(open(table).read())["drc_rules"]
+    rules = json.loads(Path(table).read_text())["drc_rules"]
     layout = db.Layout()
     layout.read(gds)
     tops = layout.top_cells()

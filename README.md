@@ -41,11 +41,11 @@ Every figure below comes from the CI run of commit 712c8b8 on a clean clone
 with an empty HOME (`.ci/run`, green; `signoff run signoff/cistap.toml`
 ends SIGNOFF OPEN, with trim reach the only open row). There the SP4T's and
 SPDT's port pads stand 0.3 um from their substrate rings, and each cell
-holds 0.16 fF less wiring than in the CI run of b744401. Against that run
-S11 and S22 moved by 0.01 dB, the SP4T alone by 0.01 dB (its worst corner
-now ff_hot) and the worst yield die by 0.01 deg, and every row of the tables
-below but these and the two cells' wiring read the same to its last printed
-digit. In the run of b744401 every 2-bit figure read as in the runs of
+holds 0.16 fF less wiring than in the CI run of b744401. Against that run's
+printed figures, S11 and S22 (and their budget rows) read 0.01 dB lower, the
+SP4T alone 0.01 dB lower with its worst corner now ff_hot, and the worst
+yield die 0.01 deg lower; every other row of the tables below but the two
+cells' wiring reads the same to its last printed digit. In the run of b744401 every 2-bit figure read as in the runs of
 e1e1505 and dcbf37d to its last printed digit. The gate drivers are
 drawn and simulated as extracted, and the trim table was simulated on them.
 Against the run of 75be05a, where the drivers were their schematic, the
@@ -465,12 +465,13 @@ wins, because it keeps the stage's two paths at equal loss.
 ### Results at three bits
 
 Every figure below comes from the CI run of commit 712c8b8 on a clean clone.
-There the SPDT's port pad stands 0.3 um from its substrate ring, and the
-cell holds 0.16 fF less wiring than in the CI run of b744401. Against that
-run the phase error before trim moved by 0.02 deg, S11 by 0.01 dB, S22 and
-the stage's return loss by 0.06 dB, and the trimmed error by 0.01 deg in
-the bands and 0.02 deg from 16 to 48 GHz, and every other row of the table
-below read the same to its last printed digit. In the run of b744401 every
+There the SP4T's and SPDT's port pads stand 0.3 um from their substrate
+rings, and each cell holds 0.16 fF less wiring than in the CI run of
+b744401. Against that run's printed figures, the phase error before trim
+reads 0.02 deg lower, S11 0.01 dB lower, S22 and the stage's return loss
+0.06 dB higher, and the trimmed error 0.01 deg lower in the bands and
+0.02 deg lower from 16 to 48 GHz; every other row of the table below reads
+the same to its last printed digit. In the run of b744401 every
 3-bit figure met before read as in the run of e1e1505 to its last printed
 digit. Every
 leaf is drawn and simulated as extracted, with the SPDT and the stage's
